@@ -3,8 +3,8 @@
 import pathlib
 
 PFET = "sky130_fd_pr__pfet_01v8"
-UNIT = "W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-CASCODE = "W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+UNIT = "W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58"
+CASCODE = "W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
 SWITCH = "W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 
 
