@@ -31,7 +31,7 @@ XMNA ua nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.
 XMNB qa nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNAc u g2 ua vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNBc q g2 qa vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCQ q vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+XCQ q vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14
 
 * sink bias and cascode gate
 * MPC runs at about ten times the mirror's current density, so pc sits 0.25 V below a cascode's V_SG
@@ -48,7 +48,7 @@ XMN2 d2 b y vss sky130_fd_pr__nfet_01v8_lvt W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps
 XMN8 r d2 x vss sky130_fd_pr__nfet_01v8_lvt W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMN7 pg r d2 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * r is the nmos loop's dominant pole
-XCR r vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+XCR r vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
 * sc1, weak inversion, top 8 units over bottom 4 for alpha of 7
 XMN5a g1 g1 x vss sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
