@@ -50,18 +50,17 @@ foreach level 1 0
     tran 10n 24u
     let half = $supply / 2
     let top_level = $reference
-    let low_level = 0.1 * top_level
     let t_first = 0
     let t_last = 0
     let t_low = 0
-    let t_top = 0
+    let t_high = 0
     meas tran t_first when v(osc_clk)=half rise=1 td=14u
     meas tran t_last when v(osc_clk)=half rise=9 td=14u
-    meas tran t_low when v(ramp)=low_level rise=1 td=$&t_first
-    meas tran t_top when v(ramp)=top_level rise=1 td=$&t_low
+    meas tran t_low when v(ramp)=0.2 rise=1 td=$&t_first
+    meas tran t_high when v(ramp)=0.7 rise=1 td=$&t_low
     let period = (t_last - t_first) / 8
     let f_hz = 1 / period
-    let fto = 1 - (t_top - t_low) / 0.9 / period
+    let fto = 1 - top_level * (t_high - t_low) / 0.5 / period
     echo "$mode $celsius $&f_hz $&fto" >> thermal_osc.txt
   end
 end

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before design work, and again later for five further cases (C1 to C5). Each row
+gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it
+with its status. Status names the signoff bench and whether it is met, listed in signoff/pending, or not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R1
+     - I_U follows about n mu(T) T^2, so a long-channel nfet self-cascode may give I_U(105)/I_U(30) of
+       only 1.02 to 1.06, far below the slope rows.
+     - blocks slope, resolution, accuracy
+     - DC temperature sweep of nfet and pfet self-cascodes before sizing the oscillator; nfet SC2 in one
+       bin (W = L = 1 um) at a 2:1 ratio gives 1.385 at tt.
+     - Sweep recorded in the PTAT core document. The thermal bench prints iu_ratio_105 and p at every
+       corner.
+   * - R2
+     - PMOS-side RGC at 1.62 V, ss, -20 C puts the cascode gate below ground.
+     - blocks phase margin, line sensitivity
+     - Low-voltage PMOS cascode at about 0.2 V of V_SD, amplifier referenced to the other drain through
+       a matched level shift (MPA, MPB), wide PMOS units in weak inversion.
+     - Operating-point table at ss, 1.62 V, -20 C in the PTAT core document (every saturated device at
+       least 99 mV above V_DS,sat); rgc_loop prints both loops at every corner, met.
+   * - R3
+     - Start-up reaches only pg; pc held up by its capacitance keeps the core off with the injector on.
+     - blocks start-up
+     - Stacked long-channel injectors pull pg and pc, released by the DC sense of b.
+     - startup bench: ramps of 1 us to 1 ms, a dip from 1.8 to 0.9 V and a start from pg = pc = VDD,
+       judged against the .nodeset operating point.
+   * - R4
+     - Resolution rows bind harder than the slope rows, and the end-to-end slope hides a smaller local
+       slope.
+     - risks resolution
+     - Least local slope targets of 4.2 and 2.1 kHz/C; precise window of 3984 cycles.
+     - thermal prints the least local slope per mode. The model's LSB is not built yet (pending).
+   * - R5
+     - Pair offsets referred to V_Y are amplified by SC2 and divided by p; the planned areas give tens of C.
+     - blocks mismatch rows
+     - Budget rewritten with every pair; areas to be set from the kit's Pelgrom coefficients.
+     - mismatch bench, 30 samples at tt. Open: the first cut is far from the rows (pending).
+   * - R6
+     - The count crosses domains while the oscillator is slow, dead or stopping, and a partial window
+       reads with valid.
+     - risks logic bench
+     - Asynchronous clear from clk_ref, echo of the enable, capture after the echo is low, 6-cycle
+       time-out, core_ok fault code.
+     - Directed Icarus tests (make rtl-test): dead, slow and stopping oscillator, core_ok falling, first
+       window after reset. top bench at every corner.
+   * - R7
+     - A mode change near the gate lets the old mode's count out; a glitch switches legs without abort.
+     - minor
+     - Controller owns the mode: mode_q at a window boundary, 8 cycles of settling, no count of a window
+       in which the mode changed.
+     - Directed Icarus tests: mode change near the gate's edge and a 0.4 us glitch. A transistor run
+       across a mode change is not built yet (pending).
+   * - R8
+     - Leakage into the ramp at ff, 1.98 V, 105 C amounts to 0.45 to 1.6 C in precise mode.
+     - risks accuracy
+     - Stacked reset switch, steering switches with small V_DS, injector stacks of long devices.
+     - osc_block measures 0.068 nA of ramp leakage at ff_hot. thermal at ff_hot. The 1.62 V crossing
+       is not run yet.
+   * - R9
+     - f t_o drifts with temperature, and its drift costs accuracy.
+     - risks accuracy
+     - Reset of at least 10 time constants at ss, 1.62 V, 105 C; comparator near 13 uA.
+     - thermal prints f t_o at -20, 30 and 105 C in both modes at every corner.
+   * - R10
+     - The controller as kit cells is too slow for a whole conversion in the power bench.
+     - minor
+     - 20 us stretch with the gate open, after start-up.
+     - power bench; CI wall time in the README.
+   * - C1
+     - A window that opens before the core has started delivers a partial count as a valid reading.
+     - wrong readings
+     - A nonzero count is delivered only if synchronised core_ok was high for a settling time before
+       the gate opened and stayed high until it closed; otherwise the fault code.
+     - Directed Icarus test of a late core start and of a supply dip.
+   * - C2
+     - Each thermal corner calibrates and reads at one supply, so supply drift of the current and of
+       f t_o cancels and is never judged.
+     - risks accuracy
+     - Calibrate at 1.8 V and read at 1.62 and 1.98 V; add a supply item to the error budget.
+     - Not built yet (pending).
+   * - C3
+     - Switching mirror legs at their gates disturbs pg for longer than the 8-cycle wait.
+     - risks accuracy after a mode change
+     - Every leg keeps its current and is steered below its cascode, to the ramp or to a dump load.
+     - out_mirror is built that way. The transistor run from precise to fast that judges the first count
+       is not built yet (pending).
+   * - C4
+     - The function row passes with a dead oscillator or a counter that never sees the gate.
+     - blocks the function row's meaning
+     - The figure is the magnitude of count minus the osc_clk edges counted by the bench in the gate,
+       and a missing valid, a zero count, an implausible edge count or window reads as 1e6.
+     - top bench at every corner.
+   * - C5
+     - The start-up bench never puts the core in its zero-current state.
+     - risks start-up
+     - A run at constant supply that starts from pg = pc = VDD and b = 0, held to the same 200 us.
+     - startup bench, copy b, at every corner and ramp.
