@@ -31,7 +31,7 @@ CLM count_mode 0 5f
 
 .control
 save v(osc_clk) i(vsense) v(valid)
-tran 10n 50u
+tran 2n 50u 0 2n
 let supply_value = vsupply
 let half = supply_value / 2
 let t_start = 0

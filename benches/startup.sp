@@ -12,8 +12,9 @@ Xacmp vdda 0 ramp vref aibias acmp comparator
 Xamode vdda 0 0 vdda vdda amode sky130_fd_sc_hd__buf_1
 VAI aiout ramp 0
 
-* copy d: started, then a dip to 0.9 V
-VDDD vddd 0 pwl(0 0 1u {vdd} 300u {vdd} 310u 0.9 330u 0.9 340u {vdd})
+* copy d: off in the first run, started and dipped to 0.9 V in the second, so that its dip
+* disturbs no crossing of the other copies
+VDDD vddd 0 pwl(0 0 1 0)
 Xdcore vddd 0 dpg dpc db dx dy ptat_core
 Xdstart vddd 0 dpg dpc db dok startup
 Xdmirror vddd 0 dpg dpc dmode 0 0 diout dibias out_mirror
@@ -56,6 +57,8 @@ op
 let iref = i(vci)
 print iref
 set iref_value = $&iref
+let supply_value = vsupply
+set supply = $&supply_value
 
 let tstop = tramp + 500e-6
 if tstop < 650e-6
@@ -71,8 +74,6 @@ let iref = $iref_value
 let unit = iref / 8
 let ia = i(vai)
 let ib = i(vbi)
-let id = i(vdi)
-let injd = abs(@m.xdstart.xmi1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdstart.xmi3.msky130_fd_pr__nfet_01v8[id])
 let inja = abs(@m.xastart.xmi1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xastart.xmi3.msky130_fd_pr__nfet_01v8[id])
 let injb = abs(@m.xbstart.xmi1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xbstart.xmi3.msky130_fd_pr__nfet_01v8[id])
 let ilow = 0.99 * iref
@@ -100,6 +101,33 @@ end
 let t_start_us = (t_ramp - ramp_up) * 1e6
 print t_start_us
 
+let zero_low = tnever
+let zero_high = 0
+let zero_inj = tnever
+meas tran zero_low when ib=ilow cross=last
+meas tran zero_high when ib=ihigh cross=last
+meas tran zero_inj when injb=ileak cross=last
+let t_zero = zero_low
+if zero_high > t_zero
+  let t_zero = zero_high
+end
+if zero_inj > t_zero
+  let t_zero = zero_inj
+end
+let t_start_us = t_zero * 1e6
+print t_start_us
+
+alter @vddd[pwl] = [ 0 0 1u $supply 300u $supply 310u 0.9 330u 0.9 340u $supply ]
+tran 200n 650u uic
+let iref = $iref_value
+let id = i(vdi)
+let injd = abs(@m.xdstart.xmi1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdstart.xmi3.msky130_fd_pr__nfet_01v8[id])
+let unit = iref / 8
+let ilow = 0.99 * iref
+let ihigh = 1.01 * iref
+let ileak = 2e-4 * unit
+let vmin = 1.62
+let tnever = 1
 let dip_up = tnever
 let dip_low = tnever
 let dip_high = 0
@@ -118,20 +146,5 @@ end
 let t_start_us = (t_dip - dip_up) * 1e6
 print t_start_us
 
-let zero_low = tnever
-let zero_high = 0
-let zero_inj = tnever
-meas tran zero_low when ib=ilow cross=last
-meas tran zero_high when ib=ihigh cross=last
-meas tran zero_inj when injb=ileak cross=last
-let t_zero = zero_low
-if zero_high > t_zero
-  let t_zero = zero_high
-end
-if zero_inj > t_zero
-  let t_zero = zero_inj
-end
-let t_start_us = t_zero * 1e6
-print t_start_us
 .endc
 .end

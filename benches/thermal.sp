@@ -47,7 +47,7 @@ foreach level 1 0
   end
   foreach celsius -20 30 105
     option temp = $celsius
-    tran 10n 24u
+    tran 2n 24u 0 2n
     let half = $supply / 2
     let top_level = $reference
     let t_first = 0

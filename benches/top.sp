@@ -26,7 +26,7 @@ Xctl vdd 0 clk_ref rst_n mode core_ok osc_clk mode_q count_mode valid
 .control
 save v(valid) v(gate) v(osc_clk) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
 + v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)
-tran 20n 275u
+tran 2n 275u 0 2n
 let supply_value = vsupply
 let half = supply_value / 2
 

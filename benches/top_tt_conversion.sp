@@ -1,4 +1,4 @@
-top_tt: whole circuit in fast mode, one conversion at -20, 30 and 105 C, counts for the calibrated reading
+top_tt conversion: whole circuit in fast mode, one conversion at the temperature that benches/top_tt.sh sets
 
 .include $ROOT/top/relax_osc.spice
 .include $ROOT/top/skotem_analog.spice
@@ -19,34 +19,34 @@ Xmode vddb 0 0 vddb vddb mode sky130_fd_sc_hd__buf_1
 Xana vdd 0 vref mode_q 0 0 core_ok osc_clk ramp skotem_analog
 Xctl vdd 0 clk_ref rst_n mode core_ok osc_clk mode_q count_mode valid
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 count12 count13 count14 count15
-+ ctrl_cosim
++ gate ctrl_cosim
 
 .csparam vsupply = {vdd}
 
+.option klu
 .control
+set num_threads=1
 save v(valid) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
 + v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)
-echo "temp count" > top_tt_counts.txt
-foreach celsius -20 30 105
-  option temp = $celsius
-  tran 20n 275u
-  let supply_value = vsupply
-  let half = supply_value / 2
-  meas tran t_valid when v(valid)=half rise=1
-  let count = 0
-  let weight = 1
-  let bit = 0
-  while bit < 16
-    let level = 0
-    meas tran level find v(count$&bit) at=$&t_valid
-    if level > half
-      let count = count + weight
-    end
-    let weight = 2 * weight
-    let bit = bit + 1
+option temp = @CELSIUS@
+tran 2n 275u 0 2n
+let supply_value = vsupply
+let half = supply_value / 2
+let t_valid = 1
+meas tran t_valid when v(valid)=half rise=1
+let count = 0
+let weight = 1
+let bit = 0
+while bit < 16
+  let level = 0
+  meas tran level find v(count$&bit) at=$&t_valid
+  if level > half
+    let count = count + weight
   end
-  echo "$celsius $&count" >> top_tt_counts.txt
-  print count
+  let weight = 2 * weight
+  let bit = bit + 1
 end
+print t_valid
+print count
 .endc
 .end

@@ -1,0 +1,57 @@
+# SKOTEM
+
+SKOTEM is a MOSFET-only thermal sensor macro on SKY130 for the hot spots of accelerator tiles. A
+regulated-cascode PTAT current core sets a unit current I_U, a cascoded mirror copies 8 I_U (fast mode)
+or 4 I_U (precise mode) onto a cap_mim_m3_1 ramp, a two-stage comparator and a latched reset turn the
+ramp into the clock osc_clk, and a SystemVerilog controller counts osc_clk edges in a window of 240 or
+3984 cycles of the 1 MHz bench clock. The power manager divides each count by the count stored at 30 C
+and maps the ratio through one fixed curve per mode (cal/thermal_tt.csv).
+
+```
+ startup ◄─b── ptat_core ──pg,pc──► out_mirror ──iout──► ramp ──┬── cap_mim_m3_1 ── VSS
+  │ └─pg,pc──►                        ▲ mode_q, trim[1:0]         ├── comparator (inp) ◄── VREF (inn)
+  │ core_ok                           └── ibias ──► comparator   └── osc_reset (switch)
+  └──────────────────────┐                                              │ osc_clk
+                         └──► skotem_ctrl ◄── clk_ref, rst_n, mode      │
+                                 │   ▲ ─────────────────────────────────┘
+                                 │   └─► mode_q
+                                 └─► count[15:0], count_mode, valid
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Fresh machine
+
+Run one whole-circuit conversion at typical (fast mode, -20, 30 and 105 C) and print the readings:
+
+    make conversion
+
+Pass the tests (unit tests, directed RTL tests, then `signoff run` on every configuration in signoff/):
+
+    bash .ci/run
+
+`make test` is the same test command without the tool checks and installs of `.ci/run`.
+
+## Sign-off
+
+The project needs `signoff`, the machine's sign-off command, on PATH. It judges every bench against the
+rows of signoff/skotem.limits.toml at the corners tt, ss_cold and ff_hot. Its last line is the verdict,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending, which CI prints.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | leaf blocks, one subcircuit a file: ptat_core, startup, out_mirror, comparator, osc_reset |
+| top/ | relax_osc, skotem_analog, the controller's cosimulation wrapper and its kit-cell netlist |
+| rtl/ | skotem_ctrl.sv and its cosimulation wrapper |
+| benches/ | ngspice decks of the sign-off benches and their measurement scripts |
+| cal/ | fixed calibration curves, made by `make cal` |
+| doc/ | PTAT core, oscillator, controller, design review, design failures |
+| tests/ | unit tests of the measurement scripts, directed RTL tests, planted faults |
+
+Targets: `make cells` types out the generated netlists, `make cal` remakes the calibration curve,
+`make rtl-test` runs the directed RTL tests, `make ctrl-cells` resynthesises the controller to kit cells.
