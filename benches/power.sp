@@ -27,11 +27,12 @@ Xctl vdd_macro 0 clk_ref rst_n mode core_ok osc_clk mode_q count_mode valid
 CLV valid 0 5f
 CLM count_mode 0 5f
 
+.option trtol=1
 .csparam vsupply = {vdd}
 
 .control
 save v(osc_clk) i(vsense) v(valid)
-tran 2n 50u 0 2n
+tran 10n 50u 0 10n
 let supply_value = vsupply
 let half = supply_value / 2
 let t_start = 0

@@ -21,12 +21,13 @@ Xctl vdd 0 clk_ref rst_n mode core_ok osc_clk mode_q count_mode valid
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 count12 count13 count14 count15
 + gate ctrl_cosim
 
+.option trtol=1
 .csparam vsupply = {vdd}
 
 .control
 save v(valid) v(gate) v(osc_clk) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
 + v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)
-tran 2n 275u 0 2n
+tran 10n 335u 0 10n
 let supply_value = vsupply
 let half = supply_value / 2
 

@@ -10,6 +10,7 @@ for celsius in -20 30 105; do
     sed -n 1p benches/top_tt_conversion.sp
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
+    echo ".include ${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     sed -e 1d -e "s#\$ROOT/top/ctrl_cosim.spice#$run/ctrl_cosim.spice#" -e "s#\$ROOT#$root#g" \
         -e "s#@CELSIUS@#$celsius#" benches/top_tt_conversion.sp
   } > "$run/conversion_$celsius.sp"

@@ -43,7 +43,7 @@ Parameter         Default Description
 WINDOW_FAST       240     Gate length in fast mode, ``clk_ref`` cycles
 WINDOW_PRECISE    3984    Gate length in precise mode, ``clk_ref`` cycles
 MODE_SETTLE       8       Cycles from a ``mode_q`` change to the next gate
-CORE_SETTLE       8       Cycles ``core_ok`` must be high before the gate opens
+CORE_SETTLE       64      Cycles ``core_ok`` must be high before the gate opens
 ECHO_TIMEOUT      6       Cycles after the close within which the echo must fall
 MIN_COUNT_FAST    120     Lowest count accepted in fast mode
 MIN_COUNT_PRECISE 1992    Lowest count accepted in precise mode
@@ -81,10 +81,17 @@ The next gate opens three cycles after ``valid``. A fast-mode conversion then
 takes 246 or 247 cycles. The count equals the number of ``osc_clk`` rising
 edges in one window within one edge, for example 456 for 1.9 MHz over 240 us.
 
-After reset the gate first opens 13 cycles after ``rst_n`` is released
+After reset the gate first opens 69 cycles after ``rst_n`` is released
 (two cycles of reset synchroniser, then ``CORE_SETTLE`` + 3 cycles), or 8
 cycles later when the mode has to change from its reset value. With ``mode``
-high the first result of 456 at 1.9 MHz arrives about 265 us after the release.
+high the first result arrives about 320 us after the release.
+
+``CORE_SETTLE`` is 64 cycles because the PTAT core's current settles with a
+time constant of about 10 us at -20 C after ``core_ok`` rises (its self-biased
+loop gain is close to one at the operating point). In a schematic transient of the
+whole macro at tt and -20 C, the ramp current was still 3.4 % above its
+settled value 38 us after a 1 us supply ramp, so a window opened 8 cycles
+after ``core_ok`` would read high.
 
 Fault code
 ----------

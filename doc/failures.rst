@@ -44,3 +44,20 @@ ff_hot. A MIM capacitor on r was added. After the PMOS units were widened, the P
 gates) fell, and the margin at tt was 43 degrees. The compensation capacitor on q was raised from 64 to
 196 um2 and the one on r from 25 to 49 um2, giving at least 65 degrees on both loops at every corner
 (``signoff sim signoff/skotem.toml rgc_loop --corner tt``, ``ss_cold``, ``ff_hot``).
+
+Oscillator frequencies off by up to 30 % in the whole-circuit benches
+--------------------------------------------------------------------
+
+With ngspice's default trtol of 7 and a 2 ns or 10 ns maximum step, the 3 ns reset pulse fell within two
+or three steps, the trapezoidal method rang, and the ramp restarted anywhere from -0.37 V to +0.19 V. The
+measured frequency at tt and -20 C was 2.95 MHz against 1.87 MHz. Every transient that contains the
+oscillator now sets trtol=1, and a 10 ns maximum step then agrees with a 0.5 ns step within 0.01 %.
+
+First window after power-up read high
+-------------------------------------
+
+The core's current settles with a time constant of about 10 us at -20 C after start-up, because its
+self-biased loop gain is close to one at the operating point. 38 us after a 1 us supply ramp the ramp
+current at tt and -20 C was still 3.4 % above its settled value, while the controller opened its first
+window 8 cycles after core_ok rose. CORE_SETTLE was raised to 64 cycles. The thermal bench now starts its
+oscillator transients from the operating point instead of a supply ramp.

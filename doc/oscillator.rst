@@ -190,6 +190,56 @@ fast-mode ``fto_pct`` was 2.07 and 2.35, against 2.16 at 30 C. The
 effect of the PTAT ramp current on ``f t_o`` is measured by the thermal
 testbench, not here.
 
+Time step
+---------
+
+The reset is a 3 ns event with a 0.35 ns discharge time constant inside a
+period of 0.2 to 1.3 us, and ngspice must resolve it. With the default
+``trtol`` of 7 the truncation-error control lets the step stay at the maximum
+step across the whole reset. The trapezoidal rule then integrates the switch
+discharge with a step several times the time constant, which leaves the ramp
+ringing from step to step instead of settling. The ramp is released from
+wherever the last step left it. In the whole macro at tt, -20 C, fast mode, a
+2 ns maximum step gave restarts at +0.15 to +0.19 V and a frequency 11 to 23 %
+high, and a 10 ns step gave dips to -0.37 V and a frequency 9 % low. Even a
+0.5 ns step read 0.2 % low.
+Every transient that contains the oscillator must therefore set ``.option
+trtol=1`` (``option trtol=1`` in the control block). With it the frequency
+agrees within 0.01 % for maximum steps from 0.5 to 10 ns, so a 10 ns maximum
+step is sufficient. ``method=gear`` also resolves the reset but was not
+checked as widely.
+
+In the macro
+------------
+
+The following figures come from scratch decks of the whole analog macro
+(``ptat_core``, ``startup``, ``out_mirror`` and this oscillator) started from
+a settled operating point, with ``trtol=1``, a 5 ns maximum step, and ``vref``
+through 10 kohm. ``restart`` is the ramp line extrapolated back to the
+falling edge of the switch gate, the worst of eight cycles. The cycle-to-cycle
+spread of ``fto_pct`` was below 0.01 % at every point.
+
+=========================  ==========  ======  ======  ===========  ============
+Point                      Mode        I (uA)  f_mhz   fto_pct      restart (mV)
+=========================  ==========  ======  ======  ===========  ============
+tt, -20 C                  fast        0.932   1.868   1.56         -0.18
+tt, 30 C                   fast        1.337   2.664   2.13         -0.25
+tt, 105 C                  fast        1.853   3.656   3.00         0.75
+ss_cold                    fast        0.837   1.512   1.09         0.40
+ff_hot                     fast        1.981   4.384   3.41         -0.75
+tt, -20 C                  precise     0.466   0.941   0.91         -1.10
+tt, 30 C                   precise     0.669   1.345   1.21         -1.17
+tt, 105 C                  precise     0.926   1.852   1.67         -1.46
+ss_cold                    precise     0.419   0.759   0.74         -0.53
+ff_hot                     precise     0.991   2.218   2.25         -2.75
+=========================  ==========  ======  ======  ===========  ============
+
+At tt the capacitance derived from the ramp slope is 0.546 pF at all three
+temperatures, and ``t_o`` is 8.4, 8.0 and 8.2 ns at -20, 30 and 105 C in fast
+mode. ``f t_o`` rises with temperature only because the PTAT current raises
+``f``. The ramp capacitance in the macro is about 20 fF above the testbench
+value because of the mirror's output legs.
+
 Not covered
 -----------
 

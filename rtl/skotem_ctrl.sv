@@ -4,7 +4,7 @@ module skotem_ctrl #(
   parameter int WINDOW_FAST       = 240,
   parameter int WINDOW_PRECISE    = 3984,
   parameter int MODE_SETTLE       = 8,
-  parameter int CORE_SETTLE       = 8,
+  parameter int CORE_SETTLE       = 64,
   parameter int ECHO_TIMEOUT      = 6,
   // floor of 0.5 osc_clk edges per clk_ref cycle
   parameter int MIN_COUNT_FAST    = WINDOW_FAST / 2,

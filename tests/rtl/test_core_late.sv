@@ -9,7 +9,7 @@ module test_core_late;
   int      first;
 
   // core_ok rise after the reset release, relative to the first gate opening
-  realtime rise_offset[6] = '{-5.0e3, -14.0e3, 0.5e3, 140.0e3, 239.5e3, 0.0};
+  realtime rise_offset[6] = '{-5.0e3, -70.0e3, 0.5e3, 140.0e3, 239.5e3, 0.0};
   bit      rise_fault[6]  = '{1'b1, 1'b0, 1'b1, 1'b1, 1'b1, 1'b1};
   // core_ok rising 0.5 us before the close has not settled when the next gate opens
   bit      next_fault[6]  = '{1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0};
