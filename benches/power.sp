@@ -32,7 +32,7 @@ CLM count_mode 0 5f
 
 .control
 save v(osc_clk) i(vsense) v(valid)
-tran 10n 50u 0 10n
+tran 10n 43u 0 10n
 let supply_value = vsupply
 let half = supply_value / 2
 let t_start = 0

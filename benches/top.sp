@@ -40,12 +40,14 @@ meas tran t_valid when v(valid)=half rise=1
 meas tran t_open when v(gate)=half rise=1
 meas tran t_close when v(gate)=half fall=1 td=$&t_open
 
+* the word is read half a clk_ref cycle into valid, after its bits have settled
+let t_read = t_valid + 0.5e-6
 let count = 0
 let weight = 1
 let bit = 0
 while bit < 16
   let level = 0
-  meas tran level find v(count$&bit) at=$&t_valid
+  meas tran level find v(count$&bit) at=$&t_read
   if level > half
     let count = count + weight
   end
