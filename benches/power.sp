@@ -31,14 +31,15 @@ CLM count_mode 0 5f
 .csparam vsupply = {vdd}
 
 .control
-save v(osc_clk) i(vsense) v(valid)
-tran 10n 43u 0 10n
+save v(osc_clk) i(vsense) v(valid) v(xctl.gate)
+tran 10n 50u 0 10n
 let supply_value = vsupply
 let half = supply_value / 2
 let t_start = 0
 let t_stop = 0
-meas tran t_start when v(osc_clk)=half rise=1 td=26u
-meas tran t_stop when v(osc_clk)=half rise=41 td=26u
+meas tran t_open when v(xctl.gate)=half rise=1
+meas tran t_start when v(osc_clk)=half rise=1 td=$&t_open
+meas tran t_stop when v(osc_clk)=half rise=41 td=$&t_open
 meas tran i_mean avg i(vsense) from=$&t_start to=$&t_stop
 let p_uw = supply_value * i_mean * 1e6
 let stretch_us = (t_stop - t_start) * 1e6
