@@ -1,5 +1,6 @@
 startup: core start-up from zero state, ramps, a supply dip and the zero-current state
 
+.option method=gear
 .csparam tramp = {tramp}
 .csparam vsupply = {vdd}
 

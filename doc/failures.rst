@@ -61,3 +61,12 @@ self-biased loop gain is close to one at the operating point. 38 us after a 1 us
 current at tt and -20 C was still 3.4 % above its settled value, while the controller opened its first
 window 8 cycles after core_ok rose. CORE_SETTLE was raised to 64 cycles. The thermal bench now starts its
 oscillator transients from the operating point instead of a supply ramp.
+
+Start-up bench reported 400 to 1000 us at ss_cold and ff_hot
+------------------------------------------------------------
+
+The copies of the core in the start-up bench are separate circuits, but the trapezoidal method rang in
+the probe currents when another copy's supply ramp or dip changed the time step, and the ringing crossed
+the 1 % band hundreds of microseconds after the core had settled. The bench now integrates with the gear
+method, and the zero-current copy at ss_cold and a 1 us ramp reads 61.7 us instead of 412 us
+(``signoff sim signoff/skotem.toml startup --corner ss_cold --at tramp=1e-6,1e-5``).
