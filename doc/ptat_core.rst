@@ -60,9 +60,9 @@ one bin (W = 1 um, L = 1 um) and a 2:1 top-to-bottom ratio gives the highest rat
 the script, which could give the top and bottom SC2 devices different widths, reached ratios of 1.3 to
 1.6 by mixing bins, but its shape errors against tt reached 3 to 12 C at ss and ff, because the V_T
 difference between bins moves with process. Those rows are not kept, and SC2 stays in one bin. The core uses SC2 as strings of two 1 um units, 4:2, which gives I_U of 170 nA with a
-ratio of 1.377 at tt in the reduced core. The built core gives 1.385 at tt, 1.377 at ss and 1.392 at ff
-(p of about 1.46), from ``dc temp`` of the mismatch bench's circuit
-(``signoff sim signoff/skotem.toml mismatch --corner tt --samples 0``, schematic). This is above the
+ratio of 1.377 at tt in the reduced core. The built core gives 1.385 at tt, 1.403 at ss_cold and 1.370 at ff_hot
+(p of 1.42 to 1.53), from the dc sweep of the thermal bench
+(``signoff sim signoff/skotem.toml thermal --corner tt``, ``ss_cold``, ``ff_hot``; schematic). This is above the
 1.20 that the oscillator's sizing assumed.
 
 Operating point at ss, 1.62 V, -20 C (R2)

@@ -20,7 +20,22 @@ and maps the ratio through one fixed curve per mode (cal/thermal_tt.csv).
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn yet), from `signoff sim` or `signoff run` of
+signoff/skotem.toml as named. Rows that are not met are listed in signoff/pending.
+
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| Line sensitivity (%/V) | +-1 | 0.165 | 0.172 | 0.158 | signoff run, linesens |
+| RGC phase margin, NMOS / PMOS loop (deg) | >= 45 | 78.8 / 68.3 | 83.7 / 71.3 | 72.5 / 65.5 | signoff run, rgc_loop |
+| Start-up, worst of ramps, dip and zero-current start (us) | <= 200 | 40.2 | 68.6 | 182.6 | signoff sim startup |
+| I_U(105)/I_U(30), p | R1: >= 1.20 | 1.385, 1.47 | 1.403, 1.53 | 1.370, 1.42 | signoff sim thermal |
+| Least local slope, fast / precise (kHz/C) | >= 4 / >= 2 | 11.99 / 4.38 | 10.18 / 3.96 | | signoff sim thermal |
+| Error after calibration (C) | +-3 | 0 (defines the curve) | -2.3 to 5.8, unmet | | signoff sim thermal |
+| Mismatch, 3 sigma at -20 / 105 C (C) | +-4 | 60.7 / 233.8, unmet | | | signoff run, mismatch, 30 samples |
+| Count against osc_clk edges (LSB) | <= 1.5 | 0 | 0 | | signoff run, top |
+| Reading at -20 C, whole circuit (C) | +-4 | -0.09 | | | signoff run, top_tt (counts 449 and 640) |
+
+Blank cells were not run for this table. The model, logic bench and flow rows are not built yet.
 
 ## Fresh machine
 
