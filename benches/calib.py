@@ -24,6 +24,19 @@ def read_curve(path):
     return curve
 
 
+def read_pairs(handle, path):
+    """Two numbers a line, blank lines skipped, anything else refused."""
+    pairs = []
+    for line in handle:
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise ValueError(f"{path}: bad line {line!r}")
+        pairs.append((float(fields[0]), float(fields[1])))
+    return pairs
+
+
 def write_curve(path, temperatures, columns, note):
     with open(path, "w", newline="") as handle:
         handle.write(f"# {note}\n")

@@ -19,17 +19,8 @@ KELVIN = 273.15
 
 
 def read_dc(path):
-    temperatures, currents = [], []
     with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 2:
-                raise ValueError(f"{path}: bad line {line!r}")
-            temperatures.append(float(fields[0]))
-            currents.append(float(fields[1]))
-    kept = sorted((t, i) for t, i in zip(temperatures, currents) if t >= -20.0)
+        kept = sorted((t, i) for t, i in calib.read_pairs(handle, path) if t >= -20.0)
     temperatures, currents = [t for t, _ in kept], [i for _, i in kept]
     if len(temperatures) < 3:
         raise ValueError(f"{path}: too few points")

@@ -14,13 +14,8 @@ def read_counts(path):
     with open(path) as handle:
         if handle.readline().split() != ["temp", "count"]:
             raise ValueError(f"{path}: bad header")
-        for line in handle:
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 2:
-                raise ValueError(f"{path}: bad line {line!r}")
-            counts[float(fields[0])] = int(float(fields[1]))
+        for temperature, count in calib.read_pairs(handle, path):
+            counts[temperature] = int(count)
     for temperature in TEMPERATURES:
         if temperature not in counts:
             raise ValueError(f"{path}: no conversion at {temperature:g} C")
