@@ -69,7 +69,9 @@ let tstep = tramp / 50
 if tstep > 200e-9
   let tstep = 200e-9
 end
-tran $&tstep $&tstop uic
+* ngspice would otherwise take the print step as its largest step
+let tmax = 1e-6
+tran $&tstep $&tstop 0 $&tmax uic
 
 let iref = $iref_value
 let unit = iref / 8
@@ -119,7 +121,7 @@ let t_start_us = t_zero * 1e6
 print t_start_us
 
 alter @vddd[pwl] = [ 0 0 1u $supply 300u $supply 310u 0.9 330u 0.9 340u $supply ]
-tran 200n 650u uic
+tran 200n 650u 0 1u uic
 let iref = $iref_value
 let id = i(vdi)
 let injd = abs(@m.xdstart.xmi1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdstart.xmi3.msky130_fd_pr__nfet_01v8[id])

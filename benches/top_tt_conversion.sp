@@ -4,15 +4,16 @@ top_tt conversion: whole circuit in fast mode, one conversion at the temperature
 .include $ROOT/top/skotem_analog.spice
 .include $ROOT/top/ctrl_cosim.spice
 
-VDD vdd 0 pwl(0 0 1u {vdd})
+* the run starts from the operating point with an empty ramp capacitor
+VDD vdd 0 {vdd}
 VREFS vref_src 0 {vref}
 RREF vref_src vref 10k
 
 * bench clock, reset and mode through kit cells on a bench supply
-VDDB vddb 0 pwl(0 0 1u {vdd})
+VDDB vddb 0 {vdd}
 VCLK clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)
 Xclk clk_src 0 0 vddb vddb clk_ref sky130_fd_sc_hd__inv_1
-VRST rst_src 0 pwl(0 0 2u 0 2.002u {vdd})
+VRST rst_src 0 pwl(0 0 0.7u 0 0.702u {vdd})
 Xrst rst_src 0 0 vddb vddb rst_n sky130_fd_sc_hd__buf_1
 Xmode vddb 0 0 vddb vddb mode sky130_fd_sc_hd__buf_1
 
@@ -21,7 +22,12 @@ Xctl vdd 0 clk_ref rst_n mode core_ok osc_clk mode_q count_mode valid
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 count12 count13 count14 count15
 + gate ctrl_cosim
 
-.option trtol=1
+.nodeset v(xana.pg)={vdd - 1.02} v(xana.pc)={vdd - 1.23} v(xana.b)=0.48 v(xana.x)=0.063 v(xana.y)=0.063
++ v(xana.xcore.s1)={vdd - 0.22} v(xana.xcore.s2)={vdd - 0.22} v(xana.xcore.g1)=0.49 v(xana.xcore.g2)=0.65
++ v(xana.xcore.nb)=0.61
+.ic v(ramp)=0
+
+.option trtol=1 bypass=1
 .csparam vsupply = {vdd}
 
 .option klu
@@ -30,7 +36,7 @@ set num_threads=1
 save v(valid) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
 + v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)
 option temp = @CELSIUS@
-tran 10n 335u 0 10n
+tran 10n 270u 0 10n
 let supply_value = vsupply
 let half = supply_value / 2
 let t_valid = 1

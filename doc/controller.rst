@@ -203,6 +203,10 @@ subcircuit is run::
 
    make -f mk/rtl.mk ctrl-vvp
 
+The model is compiled with ``CORE_SETTLE`` = 8 and the kit-cell netlist below
+with ``CORE_SETTLE`` = 1. The whole-circuit benches start with the core at its
+operating point, where the 64-cycle wait only adds simulated time.
+
 ``benches/ctrl_cosim_check.sp`` runs one fast-mode conversion at 1.8 V with a
 1.9 MHz ``osc_clk`` and prints the count read from the analog pins. The
 following target builds the model, adds the models and kit cells to a copy of

@@ -70,3 +70,14 @@ the probe currents when another copy's supply ramp or dip changed the time step,
 the 1 % band hundreds of microseconds after the core had settled. The bench now integrates with the gear
 method, and the zero-current copy at ss_cold and a 1 us ramp reads 61.7 us instead of 412 us
 (``signoff sim signoff/skotem.toml startup --corner ss_cold --at tramp=1e-6,1e-5``).
+
+Precise-mode curve taken from an unsettled core
+-----------------------------------------------
+
+The thermal bench first ran its oscillator transients from a 1 us supply ramp and measured 7 to 16 us into
+each run, with a second copy of the blocks for the dc sweep. The core was still settling, and the precise
+and fast ramp currents did not settle at the same rate, so the precise-to-fast current ratio in the
+transients was not the settled one. The precise-mode curve and its least local slope were wrong (4.38 kHz/C
+at tt against 6.03 kHz/C settled), and the precise-mode error at ff_hot read up to 9.7 C. The bench now has
+one copy of the blocks, holds the ramp through a bench resistor for the dc sweep, and starts each transient
+from the operating point with the capacitor empty. The curve in cal/ was made again from it.

@@ -1,7 +1,9 @@
 `timescale 1ns/1ps
 
 // port order must match the bridge vectors in top/ctrl_cosim.spice, first pin is the MSB
-module skotem_ctrl_cosim (
+module skotem_ctrl_cosim #(
+  parameter int CORE_SETTLE = 64
+) (
   input  logic [4:0]  pins_in,
   output logic [19:0] pins_out
 );
@@ -11,7 +13,9 @@ module skotem_ctrl_cosim (
   logic        count_mode;
   logic        valid;
 
-  skotem_ctrl ctrl (
+  skotem_ctrl #(
+    .CORE_SETTLE (CORE_SETTLE)
+  ) ctrl (
     .clk_ref    (pins_in[4]),
     .rst_n      (pins_in[3]),
     .mode       (pins_in[2]),

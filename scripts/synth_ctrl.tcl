@@ -3,8 +3,11 @@ yosys -import
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set build   build/rtl
 
-# the power bench cannot afford the 64-cycle core settle at kit-cell speed, so this netlist waits 8
-read_slang rtl/skotem_ctrl.sv --top skotem_ctrl -G CORE_SETTLE=8
+# core settle and netlist name from the makefile
+set settle $::env(CORE_SETTLE)
+set name   $::env(NETLIST_NAME)
+
+read_slang rtl/skotem_ctrl.sv --top skotem_ctrl -G CORE_SETTLE=$settle
 hierarchy -check -top skotem_ctrl
 synth -top skotem_ctrl -flatten
 
@@ -19,6 +22,6 @@ hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__c
 insbuf -buf sky130_fd_sc_hd__buf_1 A X
 opt_clean -purge
 
-tee -o $build/skotem_ctrl_cells.stat stat -liberty $liberty
-write_json $build/skotem_ctrl_cells.json
-write_verilog -noattr $build/skotem_ctrl_cells.v
+tee -o $build/$name.stat stat -liberty $liberty
+write_json $build/$name.json
+write_verilog -noattr $build/$name.v
