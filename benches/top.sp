@@ -27,6 +27,7 @@ Xctl vdd 0 clk_ref rst_n mode core_ok osc_clk mode_q count_mode valid
 + v(xana.xcore.nb)=0.61
 .ic v(ramp)=0
 
+* device bypass for run time; the count and the edges see the same oscillator
 .option trtol=1 bypass=1
 .csparam vsupply = {vdd}
 

@@ -27,6 +27,7 @@ Xctl vdd 0 clk_ref rst_n mode core_ok osc_clk mode_q count_mode valid
 + v(xana.xcore.nb)=0.61
 .ic v(ramp)=0
 
+* device bypass for run time; it raises the frequency by about 1 %, which the ratio to 30 C cancels
 .option trtol=1 bypass=1
 .csparam vsupply = {vdd}
 

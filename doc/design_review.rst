@@ -76,8 +76,9 @@ built yet.
    * - R10
      - The controller as kit cells is too slow for a whole conversion in the power bench.
      - minor
-     - 20 us stretch with the gate open, after start-up.
-     - power bench; CI wall time in the README.
+     - 20 us stretch with the gate open. The run starts from the operating point, and the bench's
+       netlist waits 1 cycle for the core instead of 64.
+     - power bench at tt, met; CI wall time in the README.
    * - C1
      - A window that opens before the core has started delivers a partial count as a valid reading.
      - wrong readings

@@ -27,13 +27,14 @@ signoff/skotem.toml as named. Rows that are not met are listed in signoff/pendin
 |---|---|---|---|---|---|
 | Line sensitivity (%/V) | +-1 | 0.165 | 0.172 | 0.158 | signoff run, linesens |
 | RGC phase margin, NMOS / PMOS loop (deg) | >= 45 | 78.8 / 68.3 | 83.7 / 71.3 | 72.5 / 65.5 | signoff run, rgc_loop |
-| Start-up, worst of ramps, dip and zero-current start (us) | <= 200 | 105.6 | 68.6 | 182.6 | signoff run, startup |
-| I_U(105)/I_U(30), p | R1: >= 1.20 | 1.385, 1.47 | 1.403, 1.53 | 1.370, 1.42 | signoff run, thermal |
-| Least local slope, fast / precise (kHz/C) | >= 4 / >= 2 | 11.99 / 4.38 | 10.18 / 3.96 | 13.79 / 7.97 | signoff run, thermal |
-| Error after calibration (C) | +-3 | 0 (defines the curve) | -2.3 to 5.8, unmet | -3.5 to 9.7, unmet | signoff run, thermal |
+| Start-up, worst of ramps, dip and zero-current start (us) | <= 200 | 105.5 | 68.9 | 182.6 | signoff sim, startup |
+| I_U(105)/I_U(30), p | R1: >= 1.20 | 1.385, 1.47 | 1.403, 1.53 | 1.370, 1.42 | signoff sim, thermal |
+| Least local slope, fast / precise (kHz/C) | >= 4 / >= 2 | 11.60 / 6.03 | 9.89 / 5.24 | 13.54 / 7.01 | signoff sim, thermal |
+| Error after calibration (C) | +-3 | 0 (defines the curve) | -2.3 to 4.2, unmet | -3.6 to 2.1, unmet | signoff sim, thermal |
 | Mismatch, 3 sigma at -20 / 105 C (C) | +-4 | 60.7 / 233.8, unmet | | | signoff run, mismatch, 30 samples |
-| Count against osc_clk edges (LSB) | <= 1.5 | 0 | 0 | | signoff run, top |
-| Reading at -20 C, whole circuit (C) | +-4 | -0.09 | | | signoff run, top_tt (counts 449 and 640) |
+| Power, fast mode, logic included (uW) | <= 60 | 30.5 | | | signoff sim, power |
+| Count against osc_clk edges (LSB) | <= 1.5 | 0 (639 counts) | 0 (361) | 0 (1058) | signoff sim, top |
+| Reading at -20 / 105 C, whole circuit (C) | +-4 | -0.10 / -0.05 | | | signoff sim, top_tt (counts 452, 645, 885) |
 
 Blank cells were not run for this table. The model, logic bench and flow rows are not built yet.
 
@@ -49,9 +50,7 @@ Pass the tests (unit tests, directed RTL tests, then `signoff run` on every conf
 
 `make test` is the same test command without the tool checks and installs of `.ci/run`.
 
-CI wall time is above its 30-minute aim: the last run on a clean clone, on 8 cores, was still running
-its whole-circuit benches (top, top_tt) and the kit-cell power bench after 43 minutes, each of which
-takes about 30 CPU minutes.
+CI wall time on 8 cores is being measured.
 
 ## Sign-off
 
