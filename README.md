@@ -20,21 +20,21 @@ and maps the ratio through one fixed curve per mode (cal/thermal_tt.csv).
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from `signoff sim` or `signoff run` of
-signoff/skotem.toml as named. Rows that are not met are listed in signoff/pending.
+All figures are from the schematic (no block is drawn yet), from `signoff run signoff/skotem.toml` in
+CI on a clean clone. Rows that are not met are listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
 | Line sensitivity (%/V) | +-1 | 0.165 | 0.172 | 0.158 | signoff run, linesens |
 | RGC phase margin, NMOS / PMOS loop (deg) | >= 45 | 78.8 / 68.3 | 83.7 / 71.3 | 72.5 / 65.5 | signoff run, rgc_loop |
-| Start-up, worst of ramps, dip and zero-current start (us) | <= 200 | 105.5 | 68.9 | 182.6 | signoff sim, startup |
-| I_U(105)/I_U(30), p | R1: >= 1.20 | 1.385, 1.47 | 1.403, 1.53 | 1.370, 1.42 | signoff sim, thermal |
-| Least local slope, fast / precise (kHz/C) | >= 4 / >= 2 | 11.60 / 6.03 | 9.89 / 5.24 | 13.54 / 7.01 | signoff sim, thermal |
-| Error after calibration (C) | +-3 | 0 (defines the curve) | -2.3 to 4.2, unmet | -3.6 to 2.1, unmet | signoff sim, thermal |
-| Mismatch, 3 sigma at -20 / 105 C (C) | +-4 | 60.7 / 233.8, unmet | | | signoff run, mismatch, 30 samples |
-| Power, fast mode, logic included (uW) | <= 60 | 30.5 | | | signoff sim, power |
-| Count against osc_clk edges (LSB) | <= 1.5 | 0 (639 counts) | 0 (361) | 0 (1058) | signoff sim, top |
-| Reading at -20 / 105 C, whole circuit (C) | +-4 | -0.10 / -0.05 | | | signoff sim, top_tt (counts 452, 645, 885) |
+| Start-up, worst of ramps, dip and zero-current start (us) | <= 200 | 105.5 | 68.9 | 182.6 | signoff run, startup |
+| I_U(105)/I_U(30), p | R1: >= 1.20 | 1.385, 1.47 | 1.403, 1.53 | 1.370, 1.42 | signoff run, thermal |
+| Least local slope, fast / precise (kHz/C) | >= 4 / >= 2 | 11.60 / 6.03 | 9.89 / 5.24 | 13.54 / 7.01 | signoff run, thermal |
+| Error after calibration (C) | +-3 | 0 (defines the curve) | -2.3 to 4.2, unmet | -3.6 to 2.1, unmet | signoff run, thermal |
+| Mismatch, 3 sigma at -20 / 105 C (C) | +-4 | 66.5 / 244.3, unmet | | | signoff run, mismatch, 30 samples |
+| Power, fast mode, logic included (uW) | <= 60 | 30.3 | | | signoff run, power (20.3 us with the gate open) |
+| Count against osc_clk edges (LSB) | <= 1.5 | 0 (645 counts) | 0 (368) | 0 (1058) | signoff run, top |
+| Reading at -20 / 105 C, whole circuit (C) | +-4 | -0.10 / -0.05 | | | signoff run, top_tt (counts 452, 645, 885) |
 
 Blank cells were not run for this table. The model, logic bench and flow rows are not built yet.
 
@@ -50,7 +50,9 @@ Pass the tests (unit tests, directed RTL tests, then `signoff run` on every conf
 
 `make test` is the same test command without the tool checks and installs of `.ci/run`.
 
-CI wall time on 8 cores is being measured.
+CI is above its 30-minute aim. On a clean clone on 8 cores it took 2709 s (SIGNOFF OPEN). The power
+bench, with the controller as about 300 kit cells at transistor level, is the longest run at about 39
+minutes, and each whole-circuit conversion (top, top_tt) takes 20 to 30 minutes of one core.
 
 ## Sign-off
 
