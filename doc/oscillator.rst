@@ -211,10 +211,11 @@ checked as widely.
 
 The whole-circuit benches (top, top_tt, power) also set ``bypass=1`` for
 speed, which lets ngspice skip devices whose terminal voltages have not moved.
-It raises the oscillator frequency by about 0.9 %. At tt the three top_tt
-counts were 452, 645 and 885 with bypass against 448, 639 and 877 without it,
-and the calibrated readings moved by less than 0.06 C, because they are
-ratios to the 30 C count. The thermal bench, which sets the calibration
+It raises the oscillator frequency. At tt the three top_tt counts were 452,
+645 and 885 with bypass against 448, 639 and 877 without it (0.9 %), and the
+calibrated readings moved by less than 0.06 C, because they are ratios to the
+30 C count. top at ss_cold counted 368 edges with bypass against 361 without
+it (1.9 %). The thermal bench, which sets the calibration
 curve and the slope figures, runs without bypass.
 
 In the macro

@@ -50,7 +50,7 @@ rtl-test: $(RTL_TESTS:%=$(RTL_BUILD)/%.vvp)
 
 # cosimulation model for top/ctrl_cosim.spice
 # The whole-circuit benches start with the core at its operating point, so this model waits
-# 8 cycles for the core, as the kit-cell netlist of the power bench does.
+# 8 cycles for the core instead of 64.
 ctrl-vvp: $(RTL_BUILD)/skotem_ctrl_cosim.vvp
 
 $(RTL_BUILD)/skotem_ctrl_cosim.vvp: rtl/skotem_ctrl_cosim.sv $(RTL_SOURCES) | $(RTL_BUILD)
@@ -77,13 +77,17 @@ ctrl-cosim-check: $(RTL_BUILD)/skotem_ctrl_cosim.vvp $(RTL_BUILD)/ctrl_cosim.spi
 CTRL_CELL_PORTS := clk_ref rst_n mode core_ok osc_clk mode_q count_mode valid \
                    $(foreach bit,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,count$(bit))
 
+# synthesise with core settle $(1) into $(RTL_BUILD)/$(2).json and .v
+define synth_ctrl
+	CORE_SETTLE=$(1) NETLIST_NAME=$(2) PDK_ROOT=$(PDK_ROOT) TMPDIR=/tmp \
+	  $(YOSYS) -q -l $(RTL_BUILD)/synth_$(2).log -c scripts/synth_ctrl.tcl
+endef
+
 $(RTL_BUILD)/skotem_ctrl_cells.json: $(RTL_SOURCES) scripts/synth_ctrl.tcl | $(RTL_BUILD)
-	CORE_SETTLE=1 NETLIST_NAME=skotem_ctrl_cells PDK_ROOT=$(PDK_ROOT) TMPDIR=/tmp \
-	  $(YOSYS) -q -l $(RTL_BUILD)/synth_ctrl.log -c scripts/synth_ctrl.tcl
+	$(call synth_ctrl,1,skotem_ctrl_cells)
 
 $(RTL_BUILD)/skotem_ctrl_product.v: $(RTL_SOURCES) scripts/synth_ctrl.tcl | $(RTL_BUILD)
-	CORE_SETTLE=64 NETLIST_NAME=skotem_ctrl_product PDK_ROOT=$(PDK_ROOT) TMPDIR=/tmp \
-	  $(YOSYS) -q -l $(RTL_BUILD)/synth_product.log -c scripts/synth_ctrl.tcl
+	$(call synth_ctrl,64,skotem_ctrl_product)
 
 ctrl-cells: top/skotem_ctrl_cells.spice
 
