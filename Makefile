@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include mk/rtl.mk
 
-.PHONY: all build cells unit-test conversion cal test
+.PHONY: all build cells unit-test conversion cal test crossings
 
 all: build
 
@@ -29,3 +29,15 @@ cal: build
 
 test: build
 	@bash scripts/run_tests.sh $(CONFIGS)
+
+# each block's shortest bench at the crossing corners, outside CI (make -j4 crossings)
+CROSSING_CORNERS := ss_hot ff_cold ff_hot_low tt_cap_high tt_cap_low
+CROSSING_BENCHES := linesens rgc_loop startup osc_block thermal
+CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)-$(corner).log))
+
+crossings: build $(CROSSING_RUNS)
+
+build/crossings/%.log:
+	@mkdir -p build/crossings
+	-$(SIGNOFF) sim crossings/skotem_crossings.toml $(firstword $(subst -, ,$*)) \
+	  --corner $(lastword $(subst -, ,$*)) --out build/crossings/$* > $@ 2>&1
