@@ -115,14 +115,14 @@ foreach supply $supplies
   end
 
   * oscillator transients from the operating point, precise before fast at each temperature
-  * The first precise run is long enough for nine periods at the controller's floor of 0.5 MHz
+  * The first precise run is long enough for six periods at 0.65 MHz (the osc_precise_mhz row)
   * after 1.5 us. Every later run takes its length from the last precise period, because the
   * temperatures rise and fast runs at about twice the precise frequency. A 10 ns maximum step
   * read the frequency 0.08 % above a 0.5 ns step at tt, 30 C in fast mode, and 2 ns (0.015 %)
   * took the re-sized core past an hour at tt. How much of the step error is left in the ratio to
   * 30 C has not been measured.
   alter rhold = 1e12
-  set precise_stop = 21u
+  set precise_stop = 11u
   foreach celsius $temperatures
     option temp = $celsius
     foreach level 0 1
@@ -140,13 +140,13 @@ foreach supply $supplies
       let t_first = 0
       let t_last = 0
       meas tran t_first when v(osc_clk)=half rise=1 td=1.5u
-      meas tran t_last when v(osc_clk)=half rise=9 td=1.5u
-      let period = (t_last - t_first) / 8
+      meas tran t_last when v(osc_clk)=half rise=5 td=1.5u
+      let period = (t_last - t_first) / 4
 
-      * ramp slope from 0.2 to 0.7 V over the same eight cycles
+      * ramp slope from 0.2 to 0.7 V over the same four cycles
       let ramp_time = 0
       let cycle = 1
-      while cycle <= 8
+      while cycle <= 4
         let t_low = 0
         let t_high = 0
         meas tran t_low when v(ramp)=0.2 rise=$&cycle td=$&t_first
@@ -154,13 +154,13 @@ foreach supply $supplies
         let ramp_time = ramp_time + t_high - t_low
         let cycle = cycle + 1
       end
-      let t_o = period - top_level * ramp_time / 8 / 0.5
+      let t_o = period - top_level * ramp_time / 4 / 0.5
       let f_hz = 1 / period
       meas tran i_ramp avg i(vprobe) from=$&t_first to=$&t_last
       echo "$supply $mode $celsius $&f_hz $&i_ramp $&t_o" >> thermal_osc.txt
       if $level = 0
-        let precise_value = 1.5e-6 + 10 * period
-        let fast_value = 1.5e-6 + 5.5 * period
+        let precise_value = 1.5e-6 + 6 * period
+        let fast_value = 1.5e-6 + 3.5 * period
         set precise_stop = "$&precise_value"
         set fast_stop = "$&fast_value"
       end
