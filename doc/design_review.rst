@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work, and again later for five further cases (C1 to C5). Each row
+The plan was reviewed before design work, again later for five further cases (C1 to C5), and once more
+after the first whole circuit had landed (R11 to R21). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it
 with its status. Status names the signoff bench and whether it is met, listed in signoff/pending, or not
 built yet.
@@ -108,3 +109,67 @@ built yet.
      - risks start-up
      - A run at constant supply that starts from pg = pc = VDD and b = 0, held to the same 200 us.
      - startup bench, copy b, at every corner and ramp.
+   * - R11
+     - 30 mismatch samples spread I_U(105)/I_U(30) from 1.12 to 2.71, because SC2 is built of 1 um2
+       units and every pair that sets V_X or V_Y costs 7 to 10 C per mV.
+     - blocks mismatch rows
+     - Every matched group sized for a 3-sigma root sum of about 3 C, with a budget per group.
+     - mismatch bench, 30 samples at tt. Open (pending). A re-sized core read 2.69 and 2.31 C but
+       broke the start-up row, so the product keeps the first cut.
+   * - R12
+     - The slope comes from the W = L = 1 um bin, whose I_SQ(T) moves with process, so the shape
+       misses by up to 1.8 C at ss and ff.
+     - blocks accuracy
+     - SC1 in the W = 40 um, L = 10 um bin for a nearly PTAT V_X, SC2 of W = 5 um, L = 1 um units in
+       series strings, p of about 0.73.
+     - thermal at every corner. Open (accuracy in pending).
+   * - R13
+     - core_ok from the voltage of b reads high at 0.73 V of supply and through a dip that leaves 9 %
+       of the current, and the injector never acts.
+     - wrong readings
+     - core_ok as a supply floor AND two path tests of the core; a start-up case that needs the
+       injector.
+     - Open. The start-up bench does not yet judge core_ok against the current.
+   * - R14
+     - Two mismatch samples sit in an injector-held state, and the mismatch bench does not look.
+     - blocks mismatch rows
+     - Injector release with margin at every temperature.
+     - Open. The mismatch bench does not yet check the injector or the sense node.
+   * - R15
+     - The thermal bench prints one t_o for both modes, and osc_block is not a sign-off bench.
+     - risks accuracy
+     - t_o measured in each mode; osc_block biased from the macro's own mirror leg.
+     - Open.
+   * - R16
+     - Between -20, 30 and 105 C the accuracy comes from an interpolated overhead that no run checks.
+     - risks accuracy
+     - Oscillator transients at intermediate temperatures in both modes, read through the curve.
+     - Open.
+   * - R17
+     - The offset rule counted vth0 alone and left out voff and the PMOS legs.
+     - blocks mismatch rows
+     - Rule corrected; V_X, G and p chosen before the areas.
+     - Open, with R11.
+   * - R18
+     - Large matched devices put tens of pF on b, d2 and pg, which slows start-up and the NMOS loop.
+     - blocks start-up, phase margin
+     - Injector sized for the larger gates; MN8 a current-scaled replica.
+     - Open, with R11.
+   * - R19
+     - Precise mode at ss, 1.62 V, -20 C falls under the controller's 0.5 MHz floor once p is lower.
+     - blocks precise mode at ss_cold
+     - Ramp current and capacitor set for at least 0.65 MHz there.
+     - Open, with R11.
+   * - R20
+     - core_ok from a copy of I_U against a sink cannot see a dip, and a window opens while the core is
+       3 % high.
+     - wrong readings
+     - core_ok = supply floor AND agreement of two paths; the controller waits the measured settling to
+       0.1 %.
+     - Open, with R13.
+   * - R21
+     - After layout, rgc_loop's probe copy no longer matches the cell and mismatch runs on the
+       extracted core.
+     - blocks phase margin after layout
+     - Probe typed from the extracted netlist; mismatch on a renamed schematic copy.
+     - Not built yet: no block is drawn.

@@ -81,3 +81,114 @@ transients was not the settled one. The precise-mode curve and its least local s
 at tt against 6.03 kHz/C settled), and the precise-mode error at ff_hot read up to 9.7 C. The bench now has
 one copy of the blocks, holds the ramp through a bench resistor for the dc sweep, and starts each transient
 from the operating point with the capacitor empty. The curve in cal/ was made again from it.
+
+Re-sized core
+-------------
+
+The notes below were met while the core was re-sized for process and mismatch (large-bin SC1, SC2 of
+W = 5 um, L = 1 um units in series strings, a forcing pair of 2,880 um2 a side, 24 PMOS units per I_U),
+together with a new start-up, osc_block as a sign-off bench and a thermal bench with t_o per mode. That
+design is in the project's history and not in the product. With the first start-up cell it met the
+mismatch rows in a 30-sample run at tt (2.69 and 2.31 C, ``signoff sim signoff/skotem.toml mismatch
+--corner tt``). With the new start-up cell one sample read 481 C at -20 C, where the sweep started,
+and the sweep was changed to run out from 30 C in both directions (not rerun). Two failures kept the
+design out:
+
+- at tt the 1 us and 10 us supply ramps and the dip to 0.9 V left core_ok high for 24 us while the
+  current was below half its settled value, because the core overshot after the injector's release,
+  MN8 emptied r, and the current recovered over about 50 us;
+- the thermal bench's oscillator transient at tt and 0 C started from an operating point at 1.68 times
+  the current of the dc sweep, in both modes, so a second operating point of the core is suspected.
+
+Slope lost to process and mismatch in the first core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first core took its slope from SC2 units of W = L = 1 um, a bin whose mobility exponent gives a large
+but process-dependent I_SQ(T). Accuracy reached 4.2 C at ss_cold and the 30-sample 3-sigma was 66 C and
+244 C, because every pair that sets V_X or V_Y costs 7 to 10 C per mV and 1 um2 units have several mV of
+offset. The core was rebuilt with SC1 in a large bin, SC2 of W = 5 um, L = 1 um units in long series
+strings, a forcing pair of 2,880 um2 a side and 24 PMOS units per I_U.
+
+Start-up sense half on at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A forcing pair of 16 units of W = 20 um, L = 4 um brought b down to 0.34 V at tt, and the old start-up's
+sense of b sat at 0.57 V at ff with injector current flowing. The pair was rebuilt with fewer squares
+(W = 40 um, L = 9 um units).
+
+NMOS loop at -38 degrees
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+MN8 built of four units at I_U / 4 put a pole of about 400 kHz at d2, under a 1.6 MHz crossing with 49 um2
+on r. MN8 is now one unit at I_U / 8, a current-scaled replica of the diode, and r carries 625 um2.
+
+Mirror V_SD of 87 mV at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The PMOS cascodes ran at too high a current density, which left the mirror units 87 mV of V_SD at ss,
+1.62 V, -20 C. The cascodes were widened to W = 10 um and MNC runs at 1.5 times a sink's current, which
+gives 162 mV.
+
+DC temperature sweep jumping to a wrong state
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 16 or more small forcing-pair units and several MN8 units, the temperature sweep under signoff's
+ngspice settings jumped at some temperatures to a state with pc at 0.09 V and five times the current, and
+the typical run read a slope of 0.36 per C at 105 C. Eight large pair units and a single MN8 unit removed
+it. The sweep still needs gmin or source stepping at most points, so every change of the core is followed
+by a check of the typical sweep point by point.
+
+Core left in a low-current state by an old .nodeset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the core was rebuilt, the old .nodeset values made ngspice fall back to a transient operating point
+with MN7 off and x unequal to y, and at ff_hot the core settled at a tenth of its current through a whole
+oscillator transient. Every bench now sets its .nodeset at the new operating point.
+
+core_ok high with the core off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first start-up sensed b through a weak load. It read high at 0.73 V of supply with the core off at
+ss_cold, stayed high through a dip that left 9 % of the current, and its injector never acted. core_ok is
+now the AND of a supply floor (a divider of VDD against VREF) and two path tests of the core. The faults
+met on the way were these:
+
+- with the divider bodies on vss the tap moved from 0.538 to 0.567 of VDD across corners, so each divider
+  unit has its own p-well with its body on its source;
+- the floor comparator could not flag 0.9 V at ss_cold, so sinks gated by VREF now pull its verdict low;
+- the comparator's low level of 0.35 to 0.42 V read as half high at ff and left the injector half on, so
+  a PMOS stage restores the rails;
+- the kit cells' outputs followed VDD during a 1 us power-up, so okbar has a MIM capacitor to VDD;
+- a mid-rail DC state with the injector half on existed while the PMOS path's copy was smaller than its
+  sinks, so the copy was enlarged;
+- a one-unit NMOS path copy held the injector on at ss and -20 C through the RGC node q, so it is a
+  quarter unit;
+- an injector of several microamperes drove d2 so high that MN8 emptied r after the release, so the
+  injector is limited to about 1 uA by a device gated by VREF.
+
+Oscillator frequency biased by the time step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt in fast mode osc_block read 2.66606 MHz with a 10 ns maximum step and 2.66406 MHz with 0.5 ns
+(0.08 %). The oscillator benches that measure frequency now use a 2 ns maximum step (0.015 %).
+
+Frequency jitter from device bypass
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice's device bypass moved the oscillator frequency by up to 0.7 % from one 25-period block to the
+next, against 0.05 % without it. The thermal and osc_block benches run without it. The whole-circuit
+benches keep it for run time, because they compare counts over whole 240 us windows.
+
+Ramp current read 5 % low
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ramp current was first averaged over the ramp alone. The mirror's output node discharges through the
+ammeter only while the reset switch is closed, so the figure read 5 % low. It is now averaged over whole
+periods.
+
+Offset copy slowed the dc sweeps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The thermal bench's unity-feedback copy of the comparator needed gmin stepping at every dc point, and at
+ff_hot and 1.62 V the sweep fell back to a pseudo-transient operating point. The copy is powered only in
+three operating points at the corner's supply.
