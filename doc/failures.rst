@@ -46,7 +46,7 @@ gates) fell, and the margin at tt was 43 degrees. The compensation capacitor on 
 (``signoff sim signoff/skotem.toml rgc_loop --corner tt``, ``ss_cold``, ``ff_hot``).
 
 Oscillator frequencies off by up to 30 % in the whole-circuit benches
---------------------------------------------------------------------
+---------------------------------------------------------------------
 
 With ngspice's default trtol of 7 and a 2 ns or 10 ns maximum step, the 3 ns reset pulse fell within two
 or three steps, the trapezoidal method rang, and the ramp restarted anywhere from -0.37 V to +0.19 V. The

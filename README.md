@@ -72,6 +72,8 @@ signoff/pending, which CI prints.
 | cal/ | fixed calibration curves, made by `make cal` |
 | doc/ | PTAT core, oscillator, controller, design review, design failures |
 | tests/ | unit tests of the measurement scripts, directed RTL tests, planted faults |
+| crossings/ | the crossing corners and the configuration for runs outside CI |
 
 Targets: `make cells` types out the generated netlists, `make cal` remakes the calibration curve,
-`make rtl-test` runs the directed RTL tests, `make ctrl-cells` resynthesises the controller to kit cells.
+`make rtl-test` runs the directed RTL tests, `make ctrl-cells` resynthesises the controller to kit cells,
+and `make -j3 crossings` runs each block's shortest bench at the crossing corners outside CI (doc/crossings.rst).
