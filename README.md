@@ -50,9 +50,9 @@ Pass the tests (unit tests, directed RTL tests, then `signoff run` on every conf
 
 `make test` is the same test command without the tool checks and installs of `.ci/run`.
 
-CI is above its 30-minute aim. On a clean clone on 8 cores it took 2709 s (SIGNOFF OPEN). The power
-bench, with the controller as about 300 kit cells at transistor level, is the longest run at about 39
-minutes, and each whole-circuit conversion (top, top_tt) takes 20 to 30 minutes of one core.
+CI is within its 30-minute aim. On a clean clone on 8 cores it took 1546 s (SIGNOFF OPEN). The power
+bench, with the controller as about 300 kit cells at transistor level, is the longest run at about 25
+minutes, and every other bench had ended 15 minutes into the run.
 
 ## Sign-off
 
