@@ -100,6 +100,13 @@ design out:
 - the thermal bench's oscillator transient at tt and 0 C started from an operating point at 1.68 times
   the current of the dc sweep, in both modes, so a second operating point of the core is suspected.
 
+The figures in these notes come from ``signoff sim signoff/skotem.toml BENCH --corner CORNER`` runs of the
+named benches (startup, thermal, osc_block, rgc_loop, linesens, mismatch) on that design's schematic, and
+from scratch runs of the core study script of that design (scripts/core_sensitivity.py in the history).
+A separate operating point of that core at tt and 0 C gave the dc sweep's current (874.7 nA in fast mode),
+and a 100 us precise transient from it stayed at 437 nA, so the wrong state came from the operating point
+that the thermal bench inherited from its previous transient.
+
 Slope lost to process and mismatch in the first core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
