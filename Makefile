@@ -30,7 +30,7 @@ cal: build
 test: build
 	@bash scripts/run_tests.sh $(CONFIGS)
 
-# each block's shortest bench at the crossing corners, outside CI (make -j4 crossings)
+# each block's shortest bench at the crossing corners, outside CI (make -j3 crossings)
 CROSSING_CORNERS := ss_hot ff_cold ff_hot_low tt_cap_high tt_cap_low
 CROSSING_BENCHES := linesens rgc_loop startup thermal
 CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)-$(corner).log))
