@@ -12,6 +12,7 @@ build: ctrl-vvp
 
 # netlists typed out by scripts
 cells:
+	$(PYTHON) scripts/gen_ptat_core.py
 	$(PYTHON) scripts/gen_out_mirror.py
 	$(PYTHON) scripts/gen_rgc_probe.py
 

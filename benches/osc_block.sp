@@ -1,151 +1,187 @@
-osc_block relaxation oscillator comparator and reset
+osc_block: comparator and reset biased by the analog macro, t_o in each mode, reset, ramp floor and leakage
 
-.include ../cells/comparator.spice
-.include ../cells/osc_reset.spice
-.include ../top/relax_osc.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/top/relax_osc.spice
 
-.param iramp=1.2u ibias=1u
+VDD vdd 0 {vdd}
+VREFS vref_src 0 {vref}
+RREF vref_src vref 10k
+VMODE mode_src 0 {vdd}
+Xmode mode_src 0 0 vdd vdd mode_q sky130_fd_sc_hd__buf_1
 
-* supply and reference rise from zero
-VDD vdd 0 pwl(0 0 0.5u {vdd})
-VREFSRC vref_src 0 pwl(0 0 0.5u {vref})
-RREF vref_src vref 20k
-CWV vref 0 10f
-
-* ramp current, low-voltage cascoded pmos mirror
-IRAMP rgate 0 pwl(0 0 0.5u {iramp})
-ICAS rcas 0 pwl(0 0 0.5u 1u)
-XRCB rcas rcas vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRDI rsi rgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRCI rgate rcas rsi vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRDO rso rgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRCO rleg rcas rso vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-VRAMP rleg ramp 0
-
-* comparator bias, pmos mirror
-IBIAS bgate 0 pwl(0 0 0.5u {ibias})
-XBD bgate bgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBO bleg bgate vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-VIBIAS bleg ibias 0
-
-* oscillator under test, supply current sensed
+* the analog macro, with ammeters on the ramp current, the comparator bias and the oscillator supply
+Xcore vdd 0 pg pc b x y ptat_core
+Xstart vdd 0 vref pg pc b core_ok startup
+Xmirror vdd 0 pg pc mode_q 0 0 iout bias_leg out_mirror
+VPROBE iout ramp 0
+VBIAS bias_leg ibias 0
 VOSC vdd vdd_osc 0
-XOSC vdd_osc 0 ramp vref ibias osc_clk relax_osc
+Xosc vdd_osc 0 ramp vref ibias osc_clk relax_osc
+CWG pg 0 20f
+CWC pc 0 20f
+CWI ibias 0 10f
 
 * clock load, the controller's input buffer and its wire
-XLOAD osc_clk 0 0 vdd vdd clk_buf sky130_fd_sc_hd__buf_1
+Xload osc_clk 0 0 vdd vdd clk_in sky130_fd_sc_hd__buf_1
 CWL osc_clk 0 10f
-CBUF clk_buf 0 2f
 
-* second oscillator, ramp held at mid-range with the switch off
-* It is powered only at the operating point, which gives its leakage, and is
-* switched off after 1 ns so that it costs the transient nothing.
+* leakage copy of the mirror and the oscillator, powered only at the operating point
+* The copy's mirror units are held off with pg and pc at its supply, in precise mode, so every leg on
+* the ramp is off and the off switches see more than they do in operation. Its ramp is held at the
+* mid level with the reset switch off. The supply falls after 1 ns, so the transient pays nothing for it.
 VDDH vdd_hold 0 pwl(0 {vdd} 1n 0)
-VREFH vref_hold_src 0 pwl(0 {vref} 1n 0)
-RREFH vref_hold_src vref_hold 20k
-IBIASH bgate_hold 0 pwl(0 {ibias} 1n 0)
-XBDH bgate_hold bgate_hold vdd_hold vdd_hold sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBOH ibias_hold bgate_hold vdd_hold vdd_hold sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmirror_hold vdd_hold 0 vdd_hold vdd_hold 0 0 0 iout_hold bias_hold out_mirror
+VLEGS iout_hold ramp_hold 0
 VHOLD ramp_hold 0 pwl(0 0.45 1n 0)
-XHOLD vdd_hold 0 ramp_hold vref_hold ibias_hold clk_hold relax_osc
+Xosc_hold vdd_hold 0 ramp_hold vref bias_hold clk_hold relax_osc
 CWH clk_hold 0 10f
-.nodeset v(xhold.xrst.q)=0
+
+.nodeset v(pg)={vdd - 0.8094} v(pc)={vdd - 1.2037} v(b)=0.4097 v(x)=0.0837 v(y)=0.0837
++ v(xcore.s1)={vdd - 0.2092} v(xcore.s2)={vdd - 0.2092} v(xcore.q)={vdd - 1.2021} v(xcore.u)={vdd - 1.1079}
++ v(xcore.r)=0.8725 v(xcore.d2)=0.4071 v(xcore.g1)=0.4606 v(xcore.g2)=0.7416 v(xcore.nb)=0.6492
++ v(xosc_hold.xrst.q)=0
+.ic v(ramp)=0
+
+.option trtol=1 noinit
+.csparam vsupply = {vdd}
+.csparam vreference = {vref}
 
 .control
-set num_threads=1
-save v(vdd) v(vref_src) v(vref) v(ramp) v(osc_clk) v(clk_buf) v(xosc.cmp) v(xosc.xrst.gate) v(xosc.xrst.stop) i(vosc) i(vibias) i(vramp) i(vhold)
-option trtol=1
-tran 1n 12u
+save v(osc_clk) v(ramp) v(xosc.cmp) v(xosc.xrst.gate) v(xosc.xrst.stop) v(xosc_hold.xrst.gate)
++ i(vprobe) i(vbias) i(vosc) i(vhold) i(vlegs)
+let supply_value = vsupply
+let reference_value = vreference
+set supply = $&supply_value
+set reference = $&reference_value
 
-let supply = v(vdd)[length(v(vdd))-1]
-let half = supply/2
-let reference = v(vref_src)[length(v(vref_src))-1]
-
-* frequency over eight periods, early enough for precise mode (iramp=0.6u)
-meas tran clk_first when v(osc_clk)=$&half rise=3
-meas tran clk_last when v(osc_clk)=$&half rise=11
-let period = (clk_last - clk_first)/8
-
-* one cycle in detail: ramp slope, comparator, reset pulse
-meas tran open_prev when v(xosc.xrst.gate)=$&half fall=6
-meas tran ramp_low when v(ramp)=0.2 rise=1 td=$&open_prev
-meas tran ramp_high when v(ramp)=0.7 rise=1 td=$&open_prev
-meas tran ramp_cross when v(ramp)=$&reference rise=1 td=$&open_prev
-meas tran cmp_rise when v(xosc.cmp)=$&half rise=1 td=$&ramp_cross
-meas tran gate_rise when v(xosc.xrst.gate)=$&half rise=1 td=$&ramp_cross
-meas tran tau_start when v(ramp)=0.1 fall=1 td=$&ramp_cross
-meas tran tau_end when v(ramp)=0.036788 fall=1 td=$&ramp_cross
-meas tran gate_fall when v(xosc.xrst.gate)=$&half fall=1 td=$&gate_rise
-meas tran cmp_fall when v(xosc.cmp)=$&half fall=1 td=$&cmp_rise
-
-* ramp at the end of each reset pulse
-let floor_max = 0
-let cycle = 3
-while cycle <= 10
-  let floor_at = 0
-  meas tran open_at when v(xosc.xrst.stop)=$&half rise=$&cycle
-  meas tran floor_at find v(ramp) at=$&open_at
-  if abs(floor_at) > abs(floor_max)
-    let floor_max = floor_at
+* precise and fast at the corner, then fast at 105 C for the reset
+* The precise run is long enough for nine periods at the controller's floor of 0.5 MHz after
+* 1.5 us, and the fast runs take their length from its period. A 10 ns maximum step read the
+* frequency 0.08 % high at tt, and 2 ns reads it within 0.015 % of a 0.5 ns step.
+set stop = 21u
+foreach index 1 2 3
+  set run = precise
+  alter vmode = 0
+  if $index > 1
+    set run = fast
+    set stop = $fast_stop
+    alter vmode = $supply
   end
-  let cycle = cycle + 1
+  if $index = 3
+    set run = hot
+    option temp = 105
+  end
+  tran 1n $stop 0 2n
+  let half = $supply / 2
+  let top_level = $reference
+
+  * eight whole periods
+  let t_first = 0
+  let t_last = 0
+  meas tran t_first when v(osc_clk)=half rise=1 td=1.5u
+  meas tran t_last when v(osc_clk)=half rise=9 td=1.5u
+  let period = (t_last - t_first) / 8
+  if $index = 1
+    let fast_value = 1.5e-6 + 5.5 * period
+    set fast_stop = "$&fast_value"
+  end
+
+  * ramp slope from 0.2 to 0.7 V, and the ramp when each pulse ends
+  let ramp_time = 0
+  let floor_max = 0
+  let cycle = 1
+  while cycle <= 8
+    let t_low = 0
+    let t_high = 0
+    let t_stop = 0
+    let floor_at = 0
+    meas tran t_low when v(ramp)=0.2 rise=$&cycle td=$&t_first
+    meas tran t_high when v(ramp)=0.7 rise=$&cycle td=$&t_first
+    meas tran t_stop when v(xosc.xrst.stop)=half rise=$&cycle td=$&t_first
+    meas tran floor_at find v(ramp) at=$&t_stop
+    let ramp_time = ramp_time + t_high - t_low
+    if abs(floor_at) > abs(floor_max)
+      let floor_max = floor_at
+    end
+    let cycle = cycle + 1
+  end
+  let slope = 8 * 0.5 / ramp_time
+
+  * mean ramp current over whole periods, which includes the charge of the mirror's own output node
+  meas tran i_ramp avg i(vprobe) from=$&t_first to=$&t_last
+  let t_o = period - top_level / slope
+
+  * one cycle in detail, the fourth
+  let t_open = 0
+  let t_cross = 0
+  meas tran t_open when v(xosc.xrst.gate)=half fall=4 td=$&t_first
+  meas tran t_cross when v(ramp)=top_level rise=1 td=$&t_open
+  meas tran t_cmp when v(xosc.cmp)=half rise=1 td=$&t_cross
+  meas tran t_gate_rise when v(xosc.xrst.gate)=half rise=1 td=$&t_cross
+  meas tran t_gate_fall when v(xosc.xrst.gate)=half fall=1 td=$&t_gate_rise
+  meas tran t_tau_start when v(ramp)=0.1 fall=1 td=$&t_cross
+  meas tran t_tau_end when v(ramp)=0.036788 fall=1 td=$&t_cross
+
+  * supply of the comparator and reset, with the comparator bias
+  meas tran i_vdd avg i(vosc) from=$&t_first to=$&t_last
+  meas tran i_bias avg i(vbias) from=$&t_first to=$&t_last
+
+  let f_mhz = 1e-6 / period
+  let t_o_ns = 1e9 * t_o
+  let fto_pct = 100 * t_o / period
+  let delay_ns = 1e9 * (t_cmp - t_cross)
+  let pulse_ns = 1e9 * (t_gate_fall - t_gate_rise)
+  let tau_ns = 1e9 * (t_tau_end - t_tau_start)
+  let reset_ratio = pulse_ns / tau_ns
+  let ramp_floor_mv = 1e3 * floor_max
+  let i_ramp_ua = 1e6 * i_ramp
+  let i_osc_ua = 1e6 * (i_vdd + i_bias)
+  echo f_{$run}_mhz = $&f_mhz
+  echo t_o_{$run}_ns = $&t_o_ns
+  echo fto_{$run}_pct = $&fto_pct
+  echo delay_{$run}_ns = $&delay_ns
+  echo pulse_{$run}_ns = $&pulse_ns
+  echo tau_{$run}_ns = $&tau_ns
+  echo i_ramp_{$run}_ua = $&i_ramp_ua
+  echo i_osc_{$run}_ua = $&i_osc_ua
+  echo reset_ratio = $&reset_ratio
+  echo ramp_floor_mv = $&ramp_floor_mv
+
+  * leakage onto the held ramp against the precise ramp current
+  * The legs charge the ramp and the switch drains it, so the magnitudes are added.
+  if $index = 1
+    meas tran i_legs find i(vlegs) at=0
+    meas tran i_held find i(vhold) at=0
+    meas tran hold_gate find v(xosc_hold.xrst.gate) at=0
+    let i_switch = i_legs - i_held
+    let leak_na = 1e9 * (abs(i_legs) + abs(i_switch))
+    let leak_legs_na = 1e9 * abs(i_legs)
+    let leak_switch_na = 1e9 * abs(i_switch)
+    let leak_pct = 100 * (abs(i_legs) + abs(i_switch)) / i_ramp
+    if hold_gate > 0.1
+      let leak_pct = 100
+    end
+    echo leak_na = $&leak_na
+    echo leak_legs_na = $&leak_legs_na
+    echo leak_switch_na = $&leak_switch_na
+    echo leak_pct = $&leak_pct
+  end
+
+  * osc_clk mid-pulse and before the crossing, and its edge
+  if $index = 2
+    let pulse_mid = (t_gate_rise + t_gate_fall) / 2
+    let edge_low = 0.1 * $supply
+    let edge_high = 0.9 * $supply
+    meas tran clk_high find v(osc_clk) at=$&pulse_mid
+    meas tran clk_low find v(osc_clk) at=$&t_cross
+    meas tran edge_start when v(osc_clk)=edge_low rise=1 td=$&t_cross
+    meas tran edge_end when v(osc_clk)=edge_high rise=1 td=$&t_cross
+    let clk_high_pct = 100 * clk_high / $supply
+    let clk_low_pct = 100 * clk_low / $supply
+    let clk_edge_ns = 1e9 * (edge_end - edge_start)
+    echo clk_high_pct = $&clk_high_pct
+    echo clk_low_pct = $&clk_low_pct
+    echo clk_edge_ns = $&clk_edge_ns
+  end
 end
-
-* currents
-meas tran i_vdd avg i(vosc) from=$&clk_first to=$&clk_last
-meas tran i_bias avg i(vibias) from=$&clk_first to=$&clk_last
-meas tran i_ramp avg i(vramp) from=$&ramp_low to=$&ramp_high
-meas tran i_hold find i(vhold) at=0
-
-* clock levels mid-pulse and before the crossing, edge at the load
-let pulse_mid = (gate_rise + gate_fall)/2
-meas tran clk_high find v(osc_clk) at=$&pulse_mid
-meas tran clk_low find v(osc_clk) at=$&ramp_cross
-meas tran buf_high find v(clk_buf) at=$&pulse_mid
-meas tran buf_low find v(clk_buf) at=$&ramp_cross
-let edge_low = 0.1*supply
-let edge_high = 0.9*supply
-meas tran edge_start when v(osc_clk)=$&edge_low rise=1 td=$&ramp_cross
-meas tran edge_end when v(osc_clk)=$&edge_high rise=1 td=$&ramp_cross
-
-let f_mhz = 1e-6/period
-let slope = 0.5/(ramp_high - ramp_low)
-let t_o = period - reference/slope
-let fto_pct = 100*t_o/period
-let t_o_ns = t_o*1e9
-let delay_ns = (cmp_rise - ramp_cross)*1e9
-let cmp_fall_ns = (cmp_fall - gate_rise)*1e9
-let pulse_ns = (gate_fall - gate_rise)*1e9
-let tau_ns = (tau_end - tau_start)*1e9
-let reset_ratio = pulse_ns/tau_ns
-let ramp_floor_mv = floor_max*1e3
-let i_osc_ua = (i_vdd + i_bias)*1e6
-let i_ramp_ua = i_ramp*1e6
-let leak_na = abs(i_hold)*1e9
-let clk_high_pct = 100*clk_high/supply
-let clk_low_pct = 100*clk_low/supply
-let buf_high_pct = 100*buf_high/supply
-let buf_low_pct = 100*buf_low/supply
-let clk_edge_ns = (edge_end - edge_start)*1e9
-
-echo f_mhz = $&f_mhz
-echo fto_pct = $&fto_pct
-echo t_o_ns = $&t_o_ns
-echo delay_ns = $&delay_ns
-echo cmp_fall_ns = $&cmp_fall_ns
-echo pulse_ns = $&pulse_ns
-echo tau_ns = $&tau_ns
-echo reset_ratio = $&reset_ratio
-echo ramp_floor_mv = $&ramp_floor_mv
-echo i_osc_ua = $&i_osc_ua
-echo i_ramp_ua = $&i_ramp_ua
-echo leak_na = $&leak_na
-echo clk_high_pct = $&clk_high_pct
-echo clk_low_pct = $&clk_low_pct
-echo buf_high_pct = $&buf_high_pct
-echo buf_low_pct = $&buf_low_pct
-echo clk_edge_ns = $&clk_edge_ns
 .endc
-
 .end

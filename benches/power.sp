@@ -27,9 +27,9 @@ Xctl vdd_macro 0 clk_ref rst_n mode core_ok osc_clk mode_q count_mode valid
 CLV valid 0 5f
 CLM count_mode 0 5f
 
-.nodeset v(xana.pg)={vdd - 1.02} v(xana.pc)={vdd - 1.23} v(xana.b)=0.48 v(xana.x)=0.063 v(xana.y)=0.063
-+ v(xana.xcore.s1)={vdd - 0.22} v(xana.xcore.s2)={vdd - 0.22} v(xana.xcore.g1)=0.49 v(xana.xcore.g2)=0.65
-+ v(xana.xcore.nb)=0.61
+.nodeset v(xana.pg)={vdd - 0.81} v(xana.pc)={vdd - 1.20} v(xana.b)=0.41 v(xana.x)=0.084 v(xana.y)=0.084
++ v(xana.xcore.s1)={vdd - 0.21} v(xana.xcore.s2)={vdd - 0.21} v(xana.xcore.q)={vdd - 1.20} v(xana.xcore.u)={vdd - 1.11}
++ v(xana.xcore.g1)=0.46 v(xana.xcore.g2)=0.74 v(xana.xcore.nb)=0.65 v(xana.xcore.d2)=0.41 v(xana.xcore.r)=0.87
 .ic v(ramp)=0
 
 * device bypass, because the idle kit cells take most of the load time

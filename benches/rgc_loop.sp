@@ -12,7 +12,7 @@ VSEL sel 0 {vdd}
 
 * core with its probes, loaded as in the product
 Xcore vdd 0 pg pc b x y ptat_core_probe
-Xstart vdd 0 pg pc b core_ok startup
+Xstart vdd 0 vref pg pc b core_ok startup
 Xmirror vdd 0 pg pc mode_q trim0 trim1 iout ibias out_mirror
 Xcmp vdd 0 ramp vref ibias cmp comparator
 Xbm sel 0 0 vdd vdd mode_q sky130_fd_sc_hd__buf_1
@@ -23,7 +23,7 @@ ICHECK 0 x 0
 
 * the cell itself, same load
 Xref vdd 0 ref_pg ref_pc ref_b ref_x ref_y ptat_core
-Xrefstart vdd 0 ref_pg ref_pc ref_b ref_ok startup
+Xrefstart vdd 0 vref ref_pg ref_pc ref_b ref_ok startup
 Xrefmirror vdd 0 ref_pg ref_pc ref_mode ref_trim0 ref_trim1 ref_iout ref_ibias out_mirror
 Xrefcmp vdd 0 ramp vref ref_ibias ref_cmp comparator
 Xrefbm sel 0 0 vdd vdd ref_mode sky130_fd_sc_hd__buf_1
@@ -32,10 +32,10 @@ Xrefbt1 0 0 0 vdd vdd ref_trim1 sky130_fd_sc_hd__buf_1
 VREFIOUT ref_iout ramp 0
 IREFCHECK 0 ref_x 0
 
-.nodeset v(pg)=0.78 v(pc)=0.57 v(b)=0.48 v(x)=0.063 v(y)=0.063 v(xcore.s1)=1.58 v(xcore.s2)=1.58
-+ v(xcore.q)=0.67 v(xcore.u)=0.61 v(xcore.r)=0.96 v(xcore.d2)=0.48 v(xcore.g1)=0.49 v(xcore.g2)=0.65 v(xcore.nb)=0.61
-.nodeset v(ref_pg)=0.78 v(ref_pc)=0.57 v(ref_b)=0.48 v(ref_x)=0.063 v(ref_y)=0.063 v(xref.s1)=1.58 v(xref.s2)=1.58
-+ v(xref.q)=0.67 v(xref.u)=0.61 v(xref.r)=0.96 v(xref.d2)=0.48 v(xref.g1)=0.49 v(xref.g2)=0.65 v(xref.nb)=0.61
+.nodeset v(pg)=1.011 v(pc)=0.5972 v(b)=0.3958 v(x)=0.08372 v(y)=0.08371 v(xcore.s1)=1.591 v(xcore.s2)=1.592
++ v(xcore.q)=0.5989 v(xcore.u)=0.6928 v(xcore.r)=0.856 v(xcore.d2)=0.3932 v(xcore.g1)=0.4606 v(xcore.g2)=0.7416 v(xcore.nb)=0.7078
+.nodeset v(ref_pg)=1.011 v(ref_pc)=0.5972 v(ref_b)=0.3958 v(ref_x)=0.08372 v(ref_y)=0.08371 v(xref.s1)=1.591 v(xref.s2)=1.592
++ v(xref.q)=0.5989 v(xref.u)=0.6928 v(xref.r)=0.856 v(xref.d2)=0.3932 v(xref.g1)=0.4606 v(xref.g2)=0.7416 v(xref.nb)=0.7078
 
 .control
 save xcore.r xcore.r_gate xcore.q xcore.q_gate v.xcore.vbreakn#branch v.xcore.vbreakp#branch

@@ -1,10 +1,11 @@
 """Reads the thermal bench's data and prints the accuracy, slope and oscillator-overhead figures.
 
-The frequency at the settled dc current is f = 1 / (C V_REF / I + t_o). At each of -20, 30 and 105 C the
-fast and the precise transient give two periods at two measured ramp currents, which fix C V_REF and t_o,
-and the dc sweep gives the settled current. The terms are joined by quadratics over temperature. This
-holds while the core is still settling in the transient, because each period is set against the ramp
-current averaged over the same periods.
+Each transient gives its period, its mean ramp current and its own t_o, the period less VREF over the
+ramp's slope. The rest of the period is the charge term, C V_REF over the current. At the settled dc
+current I the frequency is f = 1 / (C V_REF / I + t_o), with both terms taken in the mode itself and
+joined by quadratics through -20, 30 and 105 C. The count stored at 30 C and 1.8 V divides every
+reading, which is taken at the supply of the corner. Transients at further temperatures check the
+quadratics, and their difference from the model is printed in C.
 """
 import argparse
 import math
@@ -14,44 +15,90 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import calib  # noqa: E402
 
-OSC_TEMPERATURES = (-20.0, 30.0, 105.0)
+MODEL_TEMPERATURES = (-20.0, 30.0, 105.0)
+CALIBRATION_SUPPLY = 1.8
+CALIBRATION_TEMPERATURE = 30.0
 KELVIN = 273.15
+DC_HEADER = ["temp-sweep", "supply_column", "i(vprobe)"]
+VOS_HEADER = ["temp", "vos_v"]
+OSC_HEADER = ["supply", "mode", "temp", "f_hz", "i_a", "t_o_s"]
+
+
+def same(a, b):
+    return abs(a - b) < 1e-3
 
 
 def read_dc(path):
-    with open(path) as handle:
-        kept = sorted((t, i) for t, i in calib.read_pairs(handle, path) if t >= -20.0)
-    temperatures, currents = [t for t, _ in kept], [i for _, i in kept]
-    if len(temperatures) < 3:
-        raise ValueError(f"{path}: too few points")
-    if any(not math.isfinite(i) or i <= 0 for i in currents):
-        raise ValueError(f"{path}: mirror current must be positive")
-    if 30.0 not in temperatures or min(temperatures) > -20 or max(temperatures) < 105:
-        raise ValueError(f"{path}: sweep must cover -20 to 105 C and hold 30 C")
-    return temperatures, currents
-
-
-def read_oscillator(path):
-    table = {}
+    """{supply: (temperatures, currents)} from the dc sweeps, -20 C and above."""
+    sweeps = {}
     with open(path) as handle:
         header = handle.readline().split()
-        if header != ["mode", "temp", "f_hz", "fto", "i_a"]:
+        if header != DC_HEADER:
             raise ValueError(f"{path}: bad header {header}")
         for line in handle:
             fields = line.split()
             if not fields:
                 continue
-            if len(fields) != 5 or fields[0] not in calib.MODES:
+            if len(fields) != 3:
                 raise ValueError(f"{path}: bad line {line!r}")
-            frequency, overhead, current = float(fields[2]), float(fields[3]), float(fields[4])
-            if not (math.isfinite(frequency) and frequency > 0 and 0 <= overhead < 1
-                    and math.isfinite(current) and current > 0):
+            temperature, supply, current = (float(field) for field in fields)
+            if not all(math.isfinite(value) for value in (temperature, supply, current)):
+                raise ValueError(f"{path}: bad line {line!r}")
+            if current <= 0:
+                raise ValueError(f"{path}: mirror current must be positive")
+            if temperature >= -20.0:
+                sweeps.setdefault(round(supply, 3), []).append((temperature, current))
+    if not sweeps:
+        raise ValueError(f"{path}: no points")
+    result = {}
+    for supply, points in sweeps.items():
+        points.sort()
+        result[supply] = tuple(list(column) for column in zip(*points))
+        calib.check_increasing(result[supply][0], f"{path} temperatures at {supply:g} V")
+    return result
+
+
+def read_offsets(path):
+    """{temperature: offset} of the comparator at -20, 30 and 105 C."""
+    offsets = {}
+    with open(path) as handle:
+        header = handle.readline().split()
+        if header != VOS_HEADER:
+            raise ValueError(f"{path}: bad header {header}")
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise ValueError(f"{path}: bad line {line!r}")
+            temperature, offset = float(fields[0]), float(fields[1])
+            if not (math.isfinite(offset) and abs(offset) < 0.1):
+                raise ValueError(f"{path}: implausible offset {line!r}")
+            offsets[temperature] = offset
+    for temperature in MODEL_TEMPERATURES:
+        if temperature not in offsets:
+            raise ValueError(f"{path}: no offset at {temperature:g} C")
+    return offsets
+
+
+def read_oscillator(path):
+    """{(supply, mode, temperature): (frequency, current, t_o)}"""
+    table = {}
+    with open(path) as handle:
+        header = handle.readline().split()
+        if header != OSC_HEADER:
+            raise ValueError(f"{path}: bad header {header}")
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 6 or fields[1] not in calib.MODES:
+                raise ValueError(f"{path}: bad line {line!r}")
+            supply, temperature, frequency, current, overhead = (float(fields[k]) for k in (0, 2, 3, 4, 5))
+            if not (all(math.isfinite(v) for v in (supply, temperature, frequency, current, overhead))
+                    and frequency > 0 and current > 0 and 0 <= overhead < 1 / frequency):
                 raise ValueError(f"{path}: implausible oscillator figures {line!r}")
-            table[(fields[0], float(fields[1]))] = (frequency, overhead, current)
-    for mode in calib.MODES:
-        for temperature in OSC_TEMPERATURES:
-            if (mode, temperature) not in table:
-                raise ValueError(f"{path}: no {mode} run at {temperature:g} C")
+            table[(round(supply, 3), fields[1], temperature)] = (frequency, current, overhead)
     return table
 
 
@@ -66,30 +113,90 @@ def label(temperature):
     return f"m{-temperature:g}" if temperature < 0 else f"{temperature:g}"
 
 
-def oscillator_terms(oscillator):
-    """(C V_REF, t_o, precise-to-fast current ratio) at each transient temperature."""
+def run_terms(oscillator, supply, temperature):
+    """{mode: (charge, t_o, share)} of the transients at one point; share is the mode's current over fast's."""
     terms = {}
-    for temperature in OSC_TEMPERATURES:
-        fast, _, fast_current = oscillator[("fast", temperature)]
-        precise, _, precise_current = oscillator[("precise", temperature)]
-        if not precise_current < fast_current:
-            raise ValueError(f"precise ramp current is not below fast at {temperature:g} C")
-        charge = (1 / precise - 1 / fast) / (1 / precise_current - 1 / fast_current)
-        delay = 1 / fast - charge / fast_current
-        terms[temperature] = (charge, delay, precise_current / fast_current)
-    return terms
+    for mode in calib.MODES:
+        key = (supply, mode, temperature)
+        if key not in oscillator:
+            raise ValueError(f"no {mode} run at {supply:g} V and {temperature:g} C")
+        frequency, current, overhead = oscillator[key]
+        terms[mode] = [current * (1 / frequency - overhead), overhead, current]
+    fast_current = terms["fast"][2]
+    if not terms["precise"][2] < fast_current:
+        raise ValueError(f"precise ramp current is not below fast at {supply:g} V and {temperature:g} C")
+    for mode in calib.MODES:
+        terms[mode][2] /= fast_current
+    return {mode: tuple(values) for mode, values in terms.items()}
 
 
-def settled_frequencies(temperatures, currents, oscillator):
-    """{mode: f(T)} on the dc grid, at the settled current; the dc current is the fast mode's."""
-    terms = oscillator_terms(oscillator)
-    joined = [[(t, terms[t][k]) for t in OSC_TEMPERATURES] for k in range(3)]
-    frequencies = {mode: [] for mode in calib.MODES}
-    for t, i in zip(temperatures, currents):
-        charge, delay, share = (quadratic(points, t) for points in joined)
-        frequencies["fast"].append(1.0 / (charge / i + delay))
-        frequencies["precise"].append(1.0 / (charge / (share * i) + delay))
-    return frequencies, terms
+def frequency(terms, dc_current):
+    charge, overhead, share = terms
+    return 1.0 / (charge / (share * dc_current) + overhead)
+
+
+class Reading:
+    """The model of one supply: dc sweep and transients at -20, 30 and 105 C."""
+
+    def __init__(self, supply, dc, oscillator):
+        self.supply = supply
+        self.temperatures, self.currents = dc
+        if min(self.temperatures) > -20 or max(self.temperatures) < 105 or 30.0 not in self.temperatures:
+            raise ValueError(f"dc sweep at {supply:g} V must cover -20 to 105 C and hold 30 C")
+        self.points = {t: run_terms(oscillator, supply, t) for t in MODEL_TEMPERATURES}
+
+    def terms(self, mode, temperature):
+        return tuple(quadratic([(t, self.points[t][mode][k]) for t in MODEL_TEMPERATURES], temperature)
+                     for k in range(3))
+
+    def current(self, temperature):
+        return calib.interpolate(temperature, self.temperatures, self.currents)
+
+    def frequency(self, mode, temperature):
+        return frequency(self.terms(mode, temperature), self.current(temperature))
+
+    def grid(self, mode):
+        return [self.frequency(mode, t) for t in self.temperatures]
+
+
+def calibration_frequencies(dc, oscillator):
+    """{mode: f} at 30 C and 1.8 V, where the count is stored."""
+    supply = round(CALIBRATION_SUPPLY, 3)
+    if supply not in dc:
+        raise ValueError(f"no dc point at {CALIBRATION_SUPPLY:g} V")
+    temperatures, currents = dc[supply]
+    if CALIBRATION_TEMPERATURE not in temperatures:
+        raise ValueError(f"no dc point at {CALIBRATION_TEMPERATURE:g} C and {CALIBRATION_SUPPLY:g} V")
+    current = currents[temperatures.index(CALIBRATION_TEMPERATURE)]
+    terms = run_terms(oscillator, supply, CALIBRATION_TEMPERATURE)
+    return {mode: frequency(terms[mode], current) for mode in calib.MODES}
+
+
+def reading_supplies(dc, oscillator):
+    """Supplies with transients at every model temperature, in the order of the dc file."""
+    supplies = [s for s in dc if all((s, m, t) in oscillator for m in calib.MODES for t in MODEL_TEMPERATURES)]
+    if not supplies:
+        raise ValueError("no supply has transients at -20, 30 and 105 C in both modes")
+    return supplies
+
+
+def check_points(reading, oscillator, calibration):
+    """(mode, temperature, fit residual in C, reading error in C) of each transient between the model's points."""
+    checks = []
+    temperatures = sorted({t for s, _, t in oscillator if s == reading.supply} - set(MODEL_TEMPERATURES))
+    for temperature in temperatures:
+        if not reading.temperatures[0] < temperature < reading.temperatures[-1]:
+            raise ValueError(f"check at {temperature:g} C is outside the dc sweep")
+        measured = run_terms(oscillator, reading.supply, temperature)
+        for mode in calib.MODES:
+            settled = frequency(measured[mode], reading.current(temperature))
+            model = reading.frequency(mode, temperature)
+            step = 1.0
+            log_slope = (math.log(reading.frequency(mode, temperature + step))
+                         - math.log(reading.frequency(mode, temperature - step))) / (2 * step)
+            residual = math.log(settled / model) / log_slope
+            checks.append((mode, temperature, residual, settled / calibration[mode]))
+    return checks
 
 
 def least_local_slope(temperatures, frequencies):
@@ -99,45 +206,87 @@ def least_local_slope(temperatures, frequencies):
     return min(slopes)
 
 
+def corner_supply(argument, supplies):
+    if argument is not None:
+        return round(argument, 3)
+    if len(supplies) == 1:
+        return supplies[0]
+    raise ValueError("several reading supplies and no --vdd to name the corner's")
+
+
+def print_offsets(offsets):
+    for temperature in MODEL_TEMPERATURES:
+        print(f"vos_{label(temperature)}_mv = {1e3 * offsets[temperature]:.4f}")
+        if temperature != 30.0:
+            print(f"vos_drift_{label(temperature)}_mv = {1e3 * (offsets[temperature] - offsets[30.0]):.4f}")
+
+
+def print_reading(reading, oscillator, calibration, curve, suffix):
+    at30 = reading.temperatures.index(30.0)
+    ratio_105 = reading.current(105.0) / reading.currents[at30]
+    print(f"iu_ratio_105{suffix} = {ratio_105:.5f}")
+    print(f"p{suffix} = {math.log(ratio_105) / math.log((105 + KELVIN) / (30 + KELVIN)):.4f}")
+
+    for mode in calib.MODES:
+        overhead30 = reading.points[30.0][mode][1] * reading.frequency(mode, 30.0)
+        for temperature in MODEL_TEMPERATURES:
+            settled = reading.frequency(mode, temperature)
+            overhead = reading.points[temperature][mode][1]
+            tag = f"{mode}_{label(temperature)}{suffix}"
+            print(f"f_{tag}_mhz = {settled / 1e6:.5f}")
+            print(f"t_o_{tag}_ns = {overhead * 1e9:.4f}")
+            print(f"fto_{tag}_pct = {100 * settled * overhead:.4f}")
+            if temperature != 30.0:
+                print(f"fto_drift_{tag}_pct = {100 * (settled * overhead - overhead30):.4f}")
+        frequencies = reading.grid(mode)
+        print(f"slope_{mode}_khz_per_c = {least_local_slope(reading.temperatures, frequencies) / 1e3:.4f}")
+
+        curve_temperatures, curve_ratios = curve[mode]
+        for temperature, settled in zip(reading.temperatures, frequencies):
+            if temperature == CALIBRATION_TEMPERATURE and same(reading.supply, CALIBRATION_SUPPLY):
+                continue
+            ratio = settled / calibration[mode]
+            error = calib.read_temperature(ratio, curve_temperatures, curve_ratios) - temperature
+            print(f"err_c = {error:.4f}")
+
+    for mode, temperature, residual, ratio in check_points(reading, oscillator, calibration):
+        curve_temperatures, curve_ratios = curve[mode]
+        error = calib.read_temperature(ratio, curve_temperatures, curve_ratios) - temperature
+        print(f"fit_{mode}_{label(temperature)}{suffix}_c = {residual:.4f}")
+        print(f"fit_err_c = {residual:.4f}")
+        print(f"err_c = {error:.4f}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--curve", default="cal/thermal_tt.csv")
+    parser.add_argument("--vdd", type=float, default=float(os.environ["SIGNOFF_VDD"])
+                        if os.environ.get("SIGNOFF_VDD") else None)
     parser.add_argument("--write-cal", metavar="PATH")
     args = parser.parse_args()
 
-    temperatures, currents = read_dc(os.path.join(args.dir, "thermal_dc.txt"))
+    dc = read_dc(os.path.join(args.dir, "thermal_dc.txt"))
     oscillator = read_oscillator(os.path.join(args.dir, "thermal_osc.txt"))
-    frequencies, terms = settled_frequencies(temperatures, currents, oscillator)
-    at30 = temperatures.index(30.0)
-    ratios = {mode: [f / frequencies[mode][at30] for f in frequencies[mode]] for mode in calib.MODES}
+    calibration = calibration_frequencies(dc, oscillator)
+    supplies = reading_supplies(dc, oscillator)
 
     if args.write_cal:
-        calib.write_curve(args.write_cal, temperatures, ratios,
+        reading = Reading(round(CALIBRATION_SUPPLY, 3), dc[round(CALIBRATION_SUPPLY, 3)], oscillator)
+        ratios = {mode: [f / calibration[mode] for f in reading.grid(mode)] for mode in calib.MODES}
+        calib.write_curve(args.write_cal, reading.temperatures, ratios,
                           "generated by make cal from the thermal bench at tt (schematic)")
         return
 
-    ratio_105 = calib.interpolate(105.0, temperatures, currents) / currents[temperatures.index(30.0)]
-    print(f"iu_ratio_105 = {ratio_105:.5f}")
-    print(f"p = {math.log(ratio_105) / math.log((105 + KELVIN) / (30 + KELVIN)):.4f}")
-
+    corner = corner_supply(args.vdd, supplies)
+    if corner not in supplies:
+        raise ValueError(f"no readings at the corner's supply of {corner:g} V")
+    offsets = read_offsets(os.path.join(args.dir, "thermal_vos.txt"))
     curve = calib.read_curve(args.curve)
-    for temperature in OSC_TEMPERATURES:
-        print(f"c_vref_{label(temperature)}_pc = {terms[temperature][0] * 1e12:.5f}")
-        print(f"t_o_{label(temperature)}_ns = {terms[temperature][1] * 1e9:.4f}")
-    for mode in calib.MODES:
-        for temperature in OSC_TEMPERATURES:
-            settled = frequencies[mode][temperatures.index(temperature)]
-            print(f"fto_{mode}_{label(temperature)}_pct = {100 * settled * terms[temperature][1]:.4f}")
-        print(f"f_{mode}_30_mhz = {frequencies[mode][at30] / 1e6:.5f}")
-        slope = least_local_slope(temperatures, frequencies[mode])
-        print(f"slope_{mode}_khz_per_c = {slope / 1e3:.4f}")
-        curve_temperatures, curve_ratios = curve[mode]
-        for temperature, ratio in zip(temperatures, ratios[mode]):
-            if temperature == 30.0:
-                continue
-            error = calib.read_temperature(ratio, curve_temperatures, curve_ratios) - temperature
-            print(f"err_c = {error:.4f}")
+    print_offsets(offsets)
+    for supply in [corner] + [s for s in supplies if s != corner]:
+        suffix = "" if supply == corner else f"_{supply:.2f}".replace(".", "v")
+        print_reading(Reading(supply, dc[supply], oscillator), oscillator, calibration, curve, suffix)
 
 
 if __name__ == "__main__":

@@ -1,27 +1,104 @@
-.subckt startup vdd vss pg pc b core_ok
+.subckt startup vdd vss vref pg pc b core_ok
 
-* sense of b
-* a replica of the core's diode with its source on vss draws several I_U once the core runs,
-* so the weak load loses by a wide margin at every corner
-XMS sense b vss vss sky130_fd_pr__nfet_01v8_lvt W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XML1 l1 vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XML2 l2 vss l1 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XML3 l3 vss l2 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XML4 l4 vss l3 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XML5 sense vss l4 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* supply divider, tap at 3/5 of vdd
+* each lvt unit sits in its own p-well on deep n-well with its body on its source, so the five
+* units split vdd equally at every corner; with the bodies on vss the ratio moved by 5 %
+XMD5 vdd vdd div4 div4 sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD4 div4 div4 div3 div3 sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD3 div3 div3 div2 div2 sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD2 div2 div2 div1 div1 sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD1 div1 div1 vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the divider carries only 0.4 nA at ss, 1.5 V and -20 C, so the cap to vdd makes the tap lead
+* vdd in a dip instead of lagging it
+XCD div3 vdd sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 
-* W=0.42 at L=20 stops the ss model on a negative pclm at -20 C, hence 0.5
+* floor comparator, tap against vref
+* W = L = 2 um pair for a few mV of offset; the tail is a copy of the reference, not of the core,
+* so the floor is decided with the core off
+XMFA brownout div3 tail vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFB mirror vref tail vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFC mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFD brownout mirror vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFT tail reference vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* floor verdict on the rails
+* brownout falls only to the tail node, which a kit input at ff and 105 C reads as half high;
+* the sink is gated by vref and works at any supply, and no pmos beats it below about 1 V, so
+* supply_ok reads low in a dip however the comparator behaves there
+XMSP supply_ok brownout vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSW1 supply_ok vref s1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSW2 s1 vref s2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSW3 s2 vref s3 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSW4 s3 vref vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* current reference, 70 to 190 nA over the corners, independent of the core
+* strong inversion from a gate on vss keeps the spread within 3x, where a weak-inversion source
+* spreads by hundreds
+XMR1 r1 vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMR2 r2 vss r1 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMR3 r3 vss r2 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMR4 r4 vss r3 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMR5 reference vss r4 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMRD reference reference vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pmos path test, high when a copy of four mirror units through pg and pc outruns a small copy
+* of b and a share of the reference that is about a third of the copy at every corner
+XMLP plead pg vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMLC psense pc plead vdd sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMLN psense b vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMLW psense reference vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* a further share while the injector runs, so the injector never sits half on
+XMLH hold reference vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMLS psense kick hold vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* the cap holds psense low while a fast supply ramp couples it up through the copy's junctions
+XCP psense vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+
+* nmos path test, low when a b copy of several times a quarter mirror unit outruns that unit
+XMUP nlead pg vdd vdd sky130_fd_pr__pfet_01v8 W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMUC nsense pc nlead vdd sky130_fd_pr__pfet_01v8 W=2.5 L=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMUN nsense b vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the cap to vdd starts nsense high on a fast power-up, which keeps the injector on
+XCN nsense vdd sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+
+* injector on while the nmos path lags, the pmos path is missing or the supply is under the floor
+* a dip therefore always ends with the injector's kick, which lifts the core above its settled
+* current before core_ok rises
+Xkick nsense supply_ok psense vss vss vdd vdd kick sky130_fd_sc_hd__nand3b_1
 
 * injectors on every gate that can hold the core off
-* stacked long devices keep the off-state leakage in the fA range at ff and 105 C
-XMI1 pg sense i1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMI2 i1 sense vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMI3 pc sense i2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMI4 i2 sense vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* a switch over a long device gated by vref pulls about 1 uA from pg and 0.2 uA from pc at every
+* corner; a pull of several uA drove d2 so high that MN8 emptied r after the release
+* the switch sits on the gate side, so a released injector draws no current from pg while the
+* node under it charges
+XMI1 pg kick i1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMI2 i1 vref vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMI3 pc kick i2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMI4 i2 vref vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* core_ok, pulled up only through the floor and the released injector
+* brownout also cuts the pull-up and pulls okpre down itself, so core_ok falls in a dip before the
+* injector's kick can disturb the current
+XMOS okpull brownout vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOK okpre kick okpull vdd sky130_fd_pr__pfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMON okpre brownout vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOW1 okpre vref o1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOW2 o1 vref o2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOW3 o2 vref o3 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMOW4 o3 vref vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * status to the controller
-Xok sense vss vss vdd vdd core_ok sky130_fd_sc_hd__inv_1
+* okbar rides on vdd through its cap during a fast power-up, so the kit inverter holds core_ok low
+* before any of the sensing has a supply to work with
+XMBN okbar okpre vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBP okbar okpre vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCB okbar vdd sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+Xok okbar vss vss vdd vdd core_ok sky130_fd_sc_hd__inv_1
 
-CWS sense vss 5f
+* wire loads
+CWP psense vss 5f
+CWN nsense vss 5f
+CWS supply_ok vss 5f
+CWO okpre vss 5f
+CWK kick vss 5f
 
 .ends startup

@@ -3,141 +3,266 @@ PTAT core
 
 The core sets the unit current I_U that the output mirror copies onto the ramp capacitor. It is the
 regulated-cascode MOSFET-only PTAT generator of "MOSFET-only PTAT current generator with regulated
-cascode", section II.3, built in nfet_01v8 self-cascodes with nfet_01v8_lvt for the forcing pair and the
-NMOS amplifier.
+cascode", section II.3, with nfet_01v8 self-cascodes, an nfet_01v8_lvt forcing pair and NMOS amplifier,
+and a pfet_01v8 mirror with low-voltage cascodes. The devices are sized so that the temperature slope
+survives process and mismatch, not for the largest slope. The cell holds 687 MOS units and is typed out
+by ``python3 scripts/gen_ptat_core.py`` from the unit counts at the top of that script.
+
+====  ========================================================
+Port  Function
+====  ========================================================
+vdd   supply, 1.62 to 1.98 V
+vss   ground
+pg    gate of the PMOS mirror, shared with the output mirror
+pc    gate of the PMOS cascodes, shared with the output mirror
+b     gate of the forcing pair, sensed by the start-up
+x, y  self-cascode nodes, for benches only
+====  ========================================================
+
+The benches and the start-up probe the inner nodes pg, pc, b, g2, x, y, s1, s2, q, u, r, d2, g1 and nb,
+so those names are kept.
 
 Circuit
 -------
 
-SC1 (MN5 over MN6) runs in weak inversion and sets v(x). Its top device carries I_U and its bottom
-device 3 I_U, so alpha is 1 + 3 S5/S6 = 7 and v(x) is about 2.4 V_T at 30 C (63 mV). The kit's body
-effect puts v(x) above the ideal V_T ln(alpha). SC2 (MN4 over MN3) runs in moderate inversion and turns
-v(y) = v(x) into I_U. Its top device carries 2 I_U and its bottom device 3 I_U.
+SC1 (MN5 over MN6) runs in weak inversion and sets v(x). MN5 carries I_U, and MN6 carries MN5's
+current, the diode MN1's I_U and the amplifier MN8's I_U / 8. With 24 units over 4 of the large bin
+(W = 40 um, L = 10 um) v(x) is 84 mV at 30 C (3.2 U_T), and v(x) / U_T falls by under 5 % from -20 to
+105 C. SC2 (MN4 over MN3) runs in moderate inversion and turns v(y) = v(x) into I_U. MN4 carries 2 I_U
+and MN3 3 I_U. SC2 is built of W = 5 um, L = 1 um units, whose bin gives the slope, as 8 over 4 units
+in parallel and 40 in series.
 
-The forcing pair has its diode MN1 on the SC1 side and MN2 on the SC2 side. A current above the
-operating point lifts v(y) faster than v(x), so MN2 conducts less and the loop returns. With the diode on
-the SC2 side the same loop has a second stable state at tens of microamperes (see the failure notes).
+The forcing pair MN1 (diode, source at x) and MN2 (source at y) share the gate b. A current above the
+operating point lifts v(y) faster than v(x), so MN2 conducts less and the loop returns. Regulated
+cascodes hold both mirrors at equal drain voltages:
 
-Regulated cascodes hold both mirrors at equal drain voltages:
-
-- NMOS: MN8 (gate d2, source x) drives the gate of MN7, so v(d2) - v(y) equals the V_GS of the diode MN1.
-  A 49 um2 MIM capacitor on its output node r sets the dominant pole.
+- NMOS: MN8, one unit of the pair at I_U / 8 with its source at x, drives the gate of MN7, so
+  v(d2) - v(x) equals the V_GS of the diode MN1. Its output r carries a 625 um2 MIM capacitor, the loop's
+  dominant pole.
 - PMOS: MPA, a diode from s2, shifts s2 down by one V_SG, and MPB (source s1) compares it with s1. Its
-  output q drives the cascode MP8. The sinks of MPA and MPB are cascoded from g2, because u and q follow
-  the supply and a drifting sink changes the share of MP1 and MP2 that reaches the core. The 196 um2
-  MIM capacitor on q sets the PMOS loop's dominant pole.
+  output q drives the cascode MP8 and carries a 196 um2 MIM capacitor. Both run at I_U / 8 from
+  cascoded sinks (MNA, MNB), each a stack of four W = 1 um, L = 16 um units biased from nb.
 
-The PMOS side is a low-voltage cascode. MPC, a long PMOS diode fed from an NMOS sink, sets pc about
-0.2 V below a cascode's gate level, so every unit runs at a V_SD of about 0.2 V. All PMOS units are
-W = 20 um, L = 2 um in weak inversion, which keeps the stack within 1.62 V at ss and -20 C.
+The PMOS side is a low-voltage cascode. MPC, a long diode fed by MNC at 1.5 times a sink's current,
+sets pc so that every mirror unit sees about 0.16 V of V_SD at ss, 1.62 V and -20 C.
 
-Device choice (R1)
-------------------
+===  ===================  ========  ===============================
+Leg  PMOS units (W20 L2)  Current   Feeds
+===  ===================  ========  ===============================
+MP1  27                   9/8 I_U   pg branch (MN7, MN2, y) and MPB
+MP2  27                   9/8 I_U   b branch (MN1, x) and MPA
+MP3  24                   I_U       g1 (MN5)
+MP4  48                   2 I_U     g2 (MN4)
+MP5  3                    I_U / 8   r (MN8, x)
+MP6  3                    I_U / 8   nb (sink bias)
+MPC  none (MNC sink)      3/16 I_U  pc
+===  ===================  ========  ===============================
 
-The self-cascode device and bin were chosen from a DC temperature sweep of a reduced core: SC1 and SC2
-with ideal bench currents in the core's ratios, I_U found where v(y) = v(x). Every row below was made
-with ``python3 scripts/sc_sweep.py PARAMETERS tt ss ff`` (schematic, 1.8 V). W/L are in um, and a
-count a:b is the number of top and bottom units.
+I_U is 352 nA at tt, 1.8 V and 30 C, and the core draws 5.7 I_U (2.0 uA). Each PMOS unit is the output
+mirror's unit and carries I_U / 24, so the output mirror's leg currents scale with its unit count.
 
-============== ============== ========================== ======== ========== ====== ========== ==========
-Device         SC1 top:bottom SC2 top:bottom             I_U30    r105 tt    p tt   r105 ss    r105 ff   
-============== ============== ========================== ======== ========== ====== ========== ==========
-nfet           16:8 of 5/1    2:1 of 1/1                 145 nA   1.502      1.84   1.496      1.505     
-nfet           8:4 of 5/1     4:2 of 1/1, strings of 2   170 nA   1.377      1.45   1.369      1.383     
-nfet           8:4 of 5/1     8:4 of 1/1, strings of 4   163 nA   1.355      1.37   1.344      1.364     
-nfet           16:8 of 5/1    3:2 of 1/1                 672 nA   1.221      0.90   1.221      1.221     
-nfet           16:8 of 5/1    1:1 of 1/1                 537 nA   1.137      0.58   1.137      1.137     
-nfet           16:8 of 5/1    1:1 of 1/4                 145 nA   1.119      0.51   1.117      1.120     
-nfet           16:8 of 5/1    1:1 of 2/2                 740 nA   1.065      0.29   1.066      1.065     
-pfet           16:8 of 5/2    1:1 of 1/0.5               628 nA   1.153      0.64   1.147      1.158     
-pfet           16:8 of 5/1    1:1 of 1/4                 62 nA    0.821      -0.89  0.822      0.820     
-pfet           16:8 of 5/1    1:1 of 1/1                 314 nA   0.771      -1.18  0.772      0.770     
-pfet           16:8 of 5/1    2:1 of 1/1                 105 nA   0.324      -5.10  0.312      0.334     
-============== ============== ========================== ======== ========== ====== ========== ==========
+Sizes
+-----
 
-Every pfet_01v8 row stays under 1.20 and most fall with temperature. nfet_01v8 with every SC2 unit in
-one bin (W = 1 um, L = 1 um) and a 2:1 top-to-bottom ratio gives the highest ratio. An earlier form of
-the script, which could give the top and bottom SC2 devices different widths, reached ratios of 1.3 to
-1.6 by mixing bins, but its shape errors against tt reached 3 to 12 C at ss and ff, because the V_T
-difference between bins moves with process. Those rows are not kept, and SC2 stays in one bin. The core uses SC2 as strings of two 1 um units, 4:2, which gives I_U of 170 nA with a
-ratio of 1.377 at tt in the reduced core. The built core gives 1.385 at tt, 1.403 at ss_cold and 1.370 at ff_hot
-(p of 1.42 to 1.53), from the dc sweep of the thermal bench
-(``signoff sim signoff/skotem.toml thermal --corner tt``, ``ss_cold``, ``ff_hot``; schematic). This is above the
-1.20 that the oscillator's sizing assumed.
+Every group that sets v(x) or v(y) is sized from its measured sensitivity and the kit's mismatch, so
+the areas below follow from the budget further down.
 
-Operating point at ss, 1.62 V, -20 C (R2)
------------------------------------------
+=========  ====================  =========  ===========  ========================================
+Group      Device                Units      Gate (um2)   Reason
+=========  ====================  =========  ===========  ========================================
+MN5 / MN6  nfet_01v8 W40 L10     24 / 4     9600 / 1600  large bin, nearly PTAT v(x) of 3.2 U_T
+MN4 / MN3  nfet_01v8 W5 L1       320 / 160  1600 / 800   bin that carries the slope, p of 0.73
+MN1, MN2   nfet_01v8_lvt W40 L9  8 each     2880 each    forcing pair, 0.10 mV sigma
+MN8        nfet_01v8_lvt W40 L9  1          360          current-scaled replica of MN1
+MP1, MP2   pfet_01v8 W20 L2      27 each    1080 each    set the pair's currents
+MP3, MP4   pfet_01v8 W20 L2      24, 48     960, 1920    feed SC1 and SC2 at the same density
+MNA, MNB   nfet_01v8 W1 L16      4 each     64 each      long stacks, small share of the b branch
+=========  ====================  =========  ===========  ========================================
 
-Made with ``python3 scripts/op_table.py ss 1.62 -20`` (schematic, the linesens bench's circuit, fast
-mode). I_U is 110 nA at this corner. Every device meant to be saturated sits at least 99 mV above its
-V_DS,sat (MN7 is the least). The SC bottom devices, the lower units of each SC2 string, the start-up's
-load stack and sense device and the off injectors are in the triode region by design.
+The gate area is 25,400 um2 (0.025 mm2) of MOS and 820 um2 of MIM capacitor.
 
-========== ======= ==================== ========= ============ =========== =========
-Block      Device  Model                V_DS (V)  V_DSsat (V)  Margin (V)  I_D (nA)
-========== ======= ==================== ========= ============ =========== =========
-ptat_core  XMP1a   pfet_01v8            0.160     0.039        0.121       110.4
-ptat_core  XMP1b   pfet_01v8            0.160     0.039        0.121       110.4
-ptat_core  XMP2a   pfet_01v8            0.160     0.039        0.121       110.4
-ptat_core  XMP2b   pfet_01v8            0.160     0.039        0.121       110.4
-ptat_core  XMP3    pfet_01v8            0.162     0.039        0.123       110.4
-ptat_core  XMP4a   pfet_01v8            0.162     0.039        0.123       110.4
-ptat_core  XMP4b   pfet_01v8            0.162     0.039        0.123       110.4
-ptat_core  XMP5    pfet_01v8            0.161     0.039        0.122       110.4
-ptat_core  XMP6    pfet_01v8            0.162     0.039        0.123       110.4
-ptat_core  XMP7    pfet_01v8            0.855     0.048        0.807       116.0
-ptat_core  XMP8    pfet_01v8            0.988     0.048        0.939       116.0
-ptat_core  XMP3c   pfet_01v8            0.920     0.048        0.872       110.4
-ptat_core  XMP4c   pfet_01v8            0.780     0.048        0.732       110.4
-ptat_core  XMP4d   pfet_01v8            0.780     0.048        0.732       110.4
-ptat_core  XMP5c   pfet_01v8            0.485     0.048        0.438       110.4
-ptat_core  XMP6c   pfet_01v8            0.816     0.048        0.768       110.4
-ptat_core  XMPA    pfet_01v8            1.052     0.039        1.012       104.8
-ptat_core  XMPB    pfet_01v8            1.065     0.039        1.026       104.8
-ptat_core  XMNA    nfet_01v8            0.167     0.066        0.101       104.8
-ptat_core  XMNB    nfet_01v8            0.167     0.066        0.101       104.8
-ptat_core  XMNAc   nfet_01v8_lvt        0.241     0.041        0.201       104.8
-ptat_core  XMNBc   nfet_01v8_lvt        0.228     0.041        0.187       104.8
-ptat_core  XMNN    nfet_01v8            0.643     0.066        0.576       110.4
-ptat_core  XMNC    nfet_01v8            0.167     0.066        0.101       104.8
-ptat_core  XMNCc   nfet_01v8_lvt        0.228     0.041        0.187       104.8
-ptat_core  XMPC    pfet_01v8            1.225     0.214        1.011       104.8
-ptat_core  XMN1    nfet_01v8_lvt        0.418     0.033        0.385       116.0
-ptat_core  XMN2    nfet_01v8_lvt        0.411     0.033        0.378       116.0
-ptat_core  XMN8    nfet_01v8_lvt        0.919     0.033        0.886       110.4
-ptat_core  XMN7    nfet_01v8_lvt        0.139     0.040        0.099       116.0
-ptat_core  XMN5a   nfet_01v8            0.483     0.034        0.450       13.8
-ptat_core  XMN5b   nfet_01v8            0.483     0.034        0.450       13.8
-ptat_core  XMN5c   nfet_01v8            0.483     0.034        0.450       13.8
-ptat_core  XMN5d   nfet_01v8            0.483     0.034        0.450       13.8
-ptat_core  XMN5e   nfet_01v8            0.483     0.034        0.450       13.8
-ptat_core  XMN5f   nfet_01v8            0.483     0.034        0.450       13.8
-ptat_core  XMN5g   nfet_01v8            0.483     0.034        0.450       13.8
-ptat_core  XMN5h   nfet_01v8            0.483     0.034        0.450       13.8
-ptat_core  XMN6a   nfet_01v8            0.055     0.035        0.020       84.2
-ptat_core  XMN6b   nfet_01v8            0.055     0.035        0.020       84.2
-ptat_core  XMN6c   nfet_01v8            0.055     0.035        0.020       84.2
-ptat_core  XMN6d   nfet_01v8            0.055     0.035        0.020       84.2
-ptat_core  XMN4a   nfet_01v8            0.600     0.044        0.556       55.2
-ptat_core  XMN4b   nfet_01v8            0.024     0.048        -0.025      55.2
-ptat_core  XMN4c   nfet_01v8            0.600     0.044        0.556       55.2
-ptat_core  XMN4d   nfet_01v8            0.024     0.048        -0.025      55.2
-ptat_core  XMN4e   nfet_01v8            0.600     0.044        0.556       55.2
-ptat_core  XMN4f   nfet_01v8            0.024     0.048        -0.025      55.2
-ptat_core  XMN4g   nfet_01v8            0.600     0.044        0.556       55.2
-ptat_core  XMN4h   nfet_01v8            0.024     0.048        -0.025      55.2
-ptat_core  XMN3a   nfet_01v8            0.035     0.060        -0.025      168.4
-ptat_core  XMN3b   nfet_01v8            0.020     0.070        -0.050      168.4
-ptat_core  XMN3c   nfet_01v8            0.035     0.060        -0.025      168.4
-ptat_core  XMN3d   nfet_01v8            0.020     0.070        -0.050      168.4
-startup    XMS     nfet_01v8_lvt        0.003     0.040        -0.037      69.0
-startup    XML1    pfet_01v8            0.056     0.526        -0.471      69.0
-startup    XML2    pfet_01v8            0.064     0.474        -0.411      69.0
-startup    XML3    pfet_01v8            0.077     0.415        -0.338      69.0
-startup    XML4    pfet_01v8            0.103     0.343        -0.240      69.0
-startup    XML5    pfet_01v8            1.318     0.246        1.071       69.0
-startup    XMI1    nfet_01v8            0.605     0.034        0.571       0.0
-startup    XMI2    nfet_01v8            0.000     0.034        -0.034      0.0
-startup    XMI3    nfet_01v8            0.395     0.034        0.360       0.0
-startup    XMI4    nfet_01v8            0.000     0.034        -0.034      0.0
-========== ======= ==================== ========= ============ =========== =========
+Self-cascode choice
+-------------------
+
+The slope comes from the bin, so the candidates were run as whole cores, each written by
+``python3 scripts/gen_ptat_core.py --out FILE --set NAME=VALUE ...`` and swept by
+``python3 scripts/core_sensitivity.py candidate --core FILE --nodeset FILE`` (schematic, the linesens
+circuit with start-up and output mirror, tt at 1.8 V, ss at 1.62 V, ff at 1.98 V, -20 to 105 C). The
+shape is the calibrated ratio's departure from tt, in C. The matched area counts the SC pairs, the
+forcing pair and MP1 to MP4.
+
+=  ===========  ==========  ==========  ============  =====================  ==================  =============  =============  ==================  ========  =============
+#  SC1 W40 L10  SC2 W5 L1   Pair lvt    PMOS per I_U  r105 tt / ss / ff      p tt / ss / ff      Shape ss (C)   Shape ff (C)   V_X/U_T             I_U (nA)  Matched (um2)
+=  ===========  ==========  ==========  ============  =====================  ==================  =============  =============  ==================  ========  =============
+1  24 / 6       8 / 4 x 32  16 x W9 L9  4             1.187 / 1.185 / 1.190  0.78 / 0.77 / 0.79  +0.85 / -0.78  -0.75 / +0.80  2.81 / 2.75 / 2.69  253       17,392
+2  24 / 4       8 / 4 x 40  8 x W27 L9  16            1.174 / 1.172 / 1.176  0.73 / 0.72 / 0.73  +0.65 / -0.68  -0.68 / +0.71  3.29 / 3.21 / 3.14  352       20,848
+3  24 / 4       8 / 4 x 40  8 x W40 L9  24            1.174 / 1.172 / 1.176  0.73 / 0.72 / 0.73  +0.65 / -0.69  -0.73 / +0.72  3.29 / 3.20 / 3.14  352       24,400
+=  ===========  ==========  ==========  ============  =====================  ==================  =============  =============  ==================  ========  =============
+
+SC1 and SC2 give top / bottom units, SC2 as units in parallel times units in series. Shapes are at
+-20 / 105 C and V_X / U_T at -20 / 30 / 105 C. Candidate 3 is the chosen core, with sinks of four
+units in place of two. Candidate 1 was swept with the first-cut output mirror (one unit a leg) and
+start-up, the others with the output mirror of eight units a leg. Candidate 1 is no longer consistent with that mirror, whose 128
+units would draw 32 I_U of its PMOS unit. Every candidate keeps p within 0.02 of tt at ss and ff and
+the shape within 0.9 C. A larger v(x) (candidate 2) lowered p from 0.78 to 0.73 and every sensitivity
+by about 15 %.
+
+The reduced core of ``python3 scripts/sc_sweep.py`` (ideal currents in the core's ratios, 1.8 V) gave
+the same choice of bins. SC1 of 24 over 8 units of W = 40 um, L = 10 um with SC2 of 8 over 4 strings of
+32 W = 5 um, L = 1 um units in series gives 252 nA and a ratio of 1.191 at tt, 1.189 at ss and 1.193 at
+ff (p = 0.78 to 0.80). The same SC2 in W = 6.5 um units, 6 over 3 strings, gives 1.176 (p = 0.73),
+because the bin's temperature exponent falls with W and L. A larger v(x) (SC1 bottom of 4 units in
+place of 6) raises I_U and lowers p from 0.78 to 0.73, but cuts every sensitivity by about 15 %.
+
+Mismatch budget
+---------------
+
+Each line is one matched group of the chosen core. The sensitivity comes from a 1 mV source in series
+with the group's gates in the full core at tt (tt curve as reference). Sigma is the kit's V_T slope over
+the root of the group's gate area. Two sigmas are given. The simulated one is what the 30-sample run
+draws: the kit's combined library varies delvto alone (nfet_01v8 3.356 mV um times its geometry term,
+nfet_01v8_lvt 5.456, pfet_01v8 5.856 mV um). The kit's per-bin mismatch files also list a voff term for
+every nfet_01v8 bin that the core uses (7.0 mV um, acting as V_T in weak inversion), which the
+combined library does not draw, so the second column adds it in quadrature. Made with ``python3
+scripts/core_sensitivity.py budget XMN1 XMN2 ... --nodeset FILE`` (schematic).
+
+=======  ====================  =====  ====  =============  ==============  =============  =================  ==============  =============
+Group    Device                Units  um2   C/mV -20/105   sigma sim (mV)  C sim -20/105  vth0/voff (mV um)  sigma kit (mV)  C kit -20/105
+=======  ====================  =====  ====  =============  ==============  =============  =================  ==============  =============
+MN1      nfet_01v8_lvt W40 L9  8      2880  -3.57 / +3.24  0.102           0.36 / 0.33    5.456 / 0.0        0.102           0.36 / 0.33
+MN2      nfet_01v8_lvt W40 L9  8      2880  +3.45 / -3.10  0.102           0.35 / 0.31    5.456 / 0.0        0.102           0.35 / 0.31
+MP1      pfet_01v8 W20 L2      27     1080  +1.79 / -1.71  0.178           0.32 / 0.30    5.856 / 0.0        0.178           0.32 / 0.30
+MP2      pfet_01v8 W20 L2      27     1080  -1.66 / +1.72  0.178           0.30 / 0.31    5.856 / 0.0        0.178           0.30 / 0.31
+MN5      nfet_01v8 W40 L10     24     9600  +3.15 / -2.84  0.033           0.10 / 0.09    3.356 / 7.0        0.079           0.25 / 0.23
+MN6      nfet_01v8 W40 L10     4      1600  -3.28 / +2.98  0.081           0.27 / 0.24    3.356 / 7.0        0.194           0.64 / 0.58
+MN4      nfet_01v8 W5 L1       320    1600  -2.22 / +2.01  0.091           0.20 / 0.18    3.356 / 7.0        0.194           0.43 / 0.39
+MN3      nfet_01v8 W5 L1       160    800   +2.22 / -1.93  0.128           0.28 / 0.25    3.356 / 7.0        0.274           0.61 / 0.53
+MP3      pfet_01v8 W20 L2      24     960   +0.22 / -0.33  0.189           0.04 / 0.06    5.856 / 0.0        0.189           0.04 / 0.06
+MP4      pfet_01v8 W20 L2      48     1920  -0.14 / +0.02  0.134           0.02 / 0.00    5.856 / 0.0        0.134           0.02 / 0.00
+MP5      pfet_01v8 W20 L2      3      120   -0.02 / +0.05  0.535           0.01 / 0.03    5.856 / 0.0        0.535           0.01 / 0.03
+MP6      pfet_01v8 W20 L2      3      120   +0.05 / +0.00  0.535           0.03 / 0.00    5.856 / 0.0        0.535           0.03 / 0.00
+MNA      nfet_01v8 W1 L16      4      64    -0.25 / +0.25  0.507           0.13 / 0.12    3.356 / 7.0        0.970           0.24 / 0.24
+MNB      nfet_01v8 W1 L16      4      64    +0.36 / -0.27  0.507           0.18 / 0.13    3.356 / 7.0        0.970           0.35 / 0.26
+MNN      nfet_01v8 W1 L16      4      64    +0.03 / +0.01  0.507           0.02 / 0.01    3.356 / 7.0        0.970           0.03 / 0.01
+MN8      nfet_01v8_lvt W40 L9  1      360   -0.02 / +0.01  0.288           0.01 / 0.00    5.456 / 0.0        0.288           0.01 / 0.00
+MPA      pfet_01v8 W20 L2      1      40    -0.03 / +0.02  0.926           0.03 / 0.02    5.856 / 0.0        0.926           0.03 / 0.02
+MPB      pfet_01v8 W20 L2      1      40    +0.04 / -0.02  0.926           0.03 / 0.02    5.856 / 0.0        0.926           0.03 / 0.02
+MN7      nfet_01v8_lvt W8 L1   1      8     +0.00 / +0.00  1.929           0.00 / 0.00    5.456 / 0.0        1.929           0.00 / 0.00
+3 sigma  root sum                                                          2.51 / 2.31                                       3.86 / 3.47
+=======  ====================  =====  ====  =============  ==============  =============  =================  ==============  =============
+
+The forcing pair and the legs that set its currents (MP1, MP2) take about half of the budget, because
+a current-ratio error between MP1 and MP2 becomes a V_GS difference of the pair, which does not scale
+with temperature. MP3 and MP4, which feed the self-cascodes directly, cost under 0.1 C per mV.
+
+Mismatch runs
+-------------
+
+The judge is ``signoff sim signoff/skotem.toml mismatch --corner tt --samples 30`` (schematic). The
+figure is the larger magnitude of the mean less 3 sigma and the mean plus 3 sigma over the 30
+samples.
+
+=======  =====================  ==================  ==========  =================  ===========  =============  ===========
+Attempt  Forcing pair           PMOS units per I_U  Sinks       Output mirror      Budget (C)   Mean (C)       Figure (C)
+=======  =====================  ==================  ==========  =================  ===========  =============  ===========
+1        8 x W27 L9 (1944 um2)  16                  2 x W1 L16  one unit a leg     3.26 / 2.74  +0.11 / -0.06  3.21 / 2.57
+2        8 x W40 L9 (2880 um2)  24                  4 x W1 L16  eight units a leg  2.51 / 2.31  -0.13 / -0.01  2.69 / 2.31
+=======  =====================  ==================  ==========  =================  ===========  =============  ===========
+
+Figures are at -20 / 105 C. Attempt 1 met the 4 C row but not the 3 C aim at -20 C, where the
+budget put the forcing pair at 0.45 C, MP1 and MP2 at 0.48 C and the sinks at 0.27 C each. Attempt 2
+enlarged those groups and is the chosen core. A 16-unit pair of W = 9 um, L = 9 um units (the
+same area as attempt 1) was dropped before its run: in the temperature sweep under signoff's ngspice
+settings the operating point jumped to a state of five times the current at some temperatures (see the
+failure notes), which fewer, larger units avoid.
+
+Both runs land within 0.2 C of the budget's simulated column, so the budget is the tool for further
+steps. The remaining terms are spread over six groups of 0.2 to 0.36 C each, so each further 10 % of
+the 3-sigma costs roughly a fifth more matched area. Under the kit files' voff term the self-cascode
+lines double, and the same core would reach about 3.9 C, so the self-cascodes are the next to grow if
+that term is simulated.
+
+Operating point at ss, 1.62 V, -20 C
+------------------------------------
+
+Made with ``python3 scripts/op_table.py ss 1.62 -20`` (schematic, the linesens circuit, fast mode).
+I_U is 305 nA at this corner. The margin is that of each group's first unit, which is the top of a
+stack, and "least" is the group's least. Every device meant to be saturated sits at least 66 mV above
+its V_DS,sat (MNBc is the least, MN7 has 231 mV). MN6 and MN3 (self-cascode bottoms), the lower units
+of the sink stacks and of SC2's series, the start-up's load stack and sense device and the off
+injectors are in the triode region by design.
+
+=========  =====  =====  =============  ========  ============  ==========  ========  =========
+Block      Group  Units  Model          V_DS (V)  V_DS,sat (V)  Margin (V)  I_D (nA)  Least (V)
+=========  =====  =====  =============  ========  ============  ==========  ========  =========
+ptat_core  XMP1   27     pfet_01v8      0.162     0.035         0.127       12.7      0.127
+ptat_core  XMP2   27     pfet_01v8      0.162     0.035         0.127       12.7      0.127
+ptat_core  XMP3   24     pfet_01v8      0.162     0.035         0.127       12.7      0.127
+ptat_core  XMP4   48     pfet_01v8      0.162     0.035         0.127       12.7      0.127
+ptat_core  XMP5   3      pfet_01v8      0.206     0.035         0.171       12.8      0.171
+ptat_core  XMP6   3      pfet_01v8      0.206     0.035         0.171       12.8      0.171
+ptat_core  XMP7   1      pfet_01v8      0.745     0.047         0.698       305.5     0.698
+ptat_core  XMP8   1      pfet_01v8      1.015     0.047         0.967       305.5     0.967
+ptat_core  XMP3c  1      pfet_01v8      0.940     0.047         0.893       305.3     0.893
+ptat_core  XMP4c  1      pfet_01v8      0.693     0.047         0.646       305.3     0.646
+ptat_core  XMP4d  1      pfet_01v8      0.693     0.047         0.646       305.3     0.646
+ptat_core  XMP5c  1      pfet_01v8      0.440     0.051         0.389       38.3      0.389
+ptat_core  XMP6c  1      pfet_01v8      0.678     0.051         0.627       38.3      0.627
+ptat_core  XMPA   1      pfet_01v8      1.002     0.037         0.965       38.0      0.965
+ptat_core  XMPB   1      pfet_01v8      1.084     0.037         1.047       38.0      1.047
+ptat_core  XMNA   4      nfet_01v8      0.199     0.074         0.125       38.0      -0.113
+ptat_core  XMNB   4      nfet_01v8      0.197     0.074         0.123       38.0      -0.113
+ptat_core  XMNAc  1      nfet_01v8_lvt  0.186     0.039         0.147       38.0      0.147
+ptat_core  XMNBc  1      nfet_01v8_lvt  0.105     0.039         0.066       38.0      0.066
+ptat_core  XMNN   4      nfet_01v8      0.663     0.073         0.589       38.3      -0.113
+ptat_core  XMNC   4      nfet_01v8      0.182     0.074         0.107       64.3      -0.115
+ptat_core  XMNCc  1      nfet_01v8_lvt  0.119     0.040         0.079       64.3      0.079
+ptat_core  XMPC   1      pfet_01v8      1.247     0.235         1.012       64.3      1.012
+ptat_core  XMN1   8      nfet_01v8_lvt  0.372     0.032         0.340       38.2      0.340
+ptat_core  XMN2   8      nfet_01v8_lvt  0.369     0.032         0.337       38.2      0.337
+ptat_core  XMN8   1      nfet_01v8_lvt  0.902     0.032         0.870       38.3      0.870
+ptat_core  XMN7   1      nfet_01v8_lvt  0.272     0.041         0.231       305.5     0.231
+ptat_core  XMN5   24     nfet_01v8      0.446     0.033         0.413       12.7      0.413
+ptat_core  XMN6   4      nfet_01v8      0.072     0.037         0.035       162.3     0.035
+ptat_core  XMN4   320    nfet_01v8      0.572     0.036         0.536       76.3      -0.067
+ptat_core  XMN3   160    nfet_01v8      0.003     0.070         -0.067      229.0     -0.118
+startup    XMS    1      nfet_01v8_lvt  0.006     0.036         -0.030      69.0      -0.030
+startup    XML1   1      pfet_01v8      0.056     0.526         -0.471      69.0      -0.471
+startup    XML2   1      pfet_01v8      0.064     0.474         -0.411      69.0      -0.411
+startup    XML3   1      pfet_01v8      0.077     0.415         -0.338      69.0      -0.338
+startup    XML4   1      pfet_01v8      0.103     0.343         -0.240      69.0      -0.240
+startup    XML5   1      pfet_01v8      1.315     0.246         1.068       69.0      1.068
+startup    XMI1   1      nfet_01v8      0.712     0.034         0.678       0.0       0.678
+startup    XMI2   1      nfet_01v8      0.000     0.034         -0.034      0.0       -0.034
+startup    XMI3   1      nfet_01v8      0.373     0.034         0.339       0.0       0.339
+startup    XMI4   1      nfet_01v8      0.000     0.034         -0.034      0.0       -0.034
+=========  =====  =====  =============  ========  ============  ==========  ========  =========
+
+Loops, supply and start-up
+--------------------------
+
+Both regulated-cascode loops were run with ``signoff sim signoff/skotem.toml rgc_loop --corner
+tt,ss_cold,ff_hot`` (schematic). The NMOS loop's dominant pole is the 625 um2 capacitor on r. Its second
+pole is d2, which carries one unit of the pair (MN8 runs at I_U / 8), so the loop keeps its margin
+although MN1 and MN2 hold 5,760 um2 of gate. With MN8 as four small units at I_U / 4 and 49 um2 on r,
+the NMOS loop crossed at 1.6 MHz with -38 degrees.
+
+=======  =================  =================  ===================
+Corner   NMOS loop          PMOS loop          DC gain NMOS / PMOS
+=======  =================  =================  ===================
+tt       75.0 deg, 117 kHz  63.5 deg, 253 kHz  43.6 / 58.5 dB
+ss_cold  76.5 deg, 105 kHz  65.2 deg, 215 kHz  43.7 / 58.1 dB
+ff_hot   73.0 deg, 130 kHz  61.1 deg, 318 kHz  43.3 / 58.5 dB
+=======  =================  =================  ===================
+
+Line sensitivity of the output current at 30 C over 1.62 to 1.98 V is 0.0100 %/V at tt, 0.0110 %/V at
+ss_cold and 0.0093 %/V at ff_hot (``signoff sim signoff/skotem.toml linesens --corner
+tt,ss_cold,ff_hot``, schematic).
+
+The start-up was run read-only with ``signoff sim signoff/skotem.toml startup --corner ss_cold``
+(schematic, the start-up cell before its vref port was added). The slowest case is the start from the
+zero-current state at 154.9 us, against 200 us. The 1 us and 10 us ramps start in 48.6 us and 48.0 us,
+and the dip to 0.9 V recovers in 37.8 us. The gates to be slewed are 5,760 um2 of lvt gate on b and
+about 10,400 um2 of PMOS gate on pg (core and output mirror). The sense of b stays below 21 mV at tt,
+ss and ff from -20 to 105 C, so the injectors stay off, but b sits at 0.34 V at ff, 1.98 V, 105 C,
+40 mV lower than in the first cut.

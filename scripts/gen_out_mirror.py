@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Types out cells/out_mirror.spice: unit legs of the core's PMOS, each with its cascode and steering switches."""
+"""Types out cells/out_mirror.spice: legs of the core's PMOS units, each with its cascode and steering switches.
+
+A core unit carries I_U / 24, so a leg of eight units carries I_U / 3.
+"""
 import pathlib
 
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -8,13 +11,9 @@ CASCODE = "W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
 SWITCH = "W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 
 
-def leg(tag, out, half=False):
-    if half:
-        return [f"XMU{tag}a h{tag} pg vdd vdd {PFET} {UNIT}",
-                f"XMU{tag}b s{tag} pg h{tag} vdd {PFET} {UNIT}",
-                f"XMC{tag} {out} pc s{tag} vdd {PFET} {CASCODE}"]
-    return [f"XMU{tag} s{tag} pg vdd vdd {PFET} {UNIT}",
-            f"XMC{tag} {out} pc s{tag} vdd {PFET} {CASCODE}"]
+def leg(tag, out, units=8):
+    lines = [f"XMU{tag}_{k} s{tag} pg vdd vdd {PFET} {UNIT}" for k in range(1, units + 1)]
+    return lines + [f"XMC{tag} {out} pc s{tag} vdd {PFET} {CASCODE}"]
 
 
 def switch(name, drain, gate, source):
@@ -34,13 +33,13 @@ def netlist():
         lines += leg(f"F{k}", f"nf{k}")
         lines += [switch(f"F{k}o", f"nf{k}", "mode_b", "iout"), switch(f"F{k}d", f"nf{k}", "mode_q", "dump")]
 
-    lines += ["", "* trim, one eighth of the mode's current per lsb", "* half legs are two units in series"]
-    for bit, half in (("0", True), ("1", False)):
+    lines += ["", "* trim, one eighth of the mode's current per lsb", "* half legs are four units"]
+    for bit, units in (("0", 4), ("1", 8)):
         first, second = f"T{bit}a", f"T{bit}b"
-        lines += leg(first, f"n{first.lower()}", half)
+        lines += leg(first, f"n{first.lower()}", units)
         lines += [switch(f"{first}o", f"n{first.lower()}", f"trim{bit}_b", "iout"),
                   switch(f"{first}d", f"n{first.lower()}", f"trim{bit}", "dump")]
-        lines += leg(second, f"n{second.lower()}", half)
+        lines += leg(second, f"n{second.lower()}", units)
         lines += [switch(f"{second}o", f"n{second.lower()}", f"trim{bit}_b", f"m{bit}"),
                   switch(f"{second}m", f"m{bit}", "mode_b", "iout"),
                   switch(f"{second}d", f"n{second.lower()}", f"trim{bit}", "dump"),
@@ -49,7 +48,7 @@ def netlist():
     lines += ["", "* dump load near the ramp's mid level",
               "XMD dump dump vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
               "", "* comparator bias legs"]
-    for k in range(1, 7):
+    for k in range(1, 9):
         lines += leg(f"B{k}", "ibias")
 
     lines += ["", "* select inverters"]

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Operating-point table of the core and start-up: V_DS against V_DS,sat for every device.
+"""Operating-point table of the core and start-up: V_DS against V_DS,sat for every group of units.
 
-Runs the linesens bench's circuit at one process, supply and temperature and prints an RST table.
+Runs the linesens bench's circuit at one process, supply and temperature and prints the first unit of each group
+(the top of a stack) and the group's least margin.
 Usage: op_table.py ss 1.62 -20
 """
 import os
@@ -54,10 +55,28 @@ def main():
     rows = [line.split()[1:] for line in result.stdout.splitlines() if line.startswith("DEVICE ")]
     if len(rows) != len(found):
         sys.exit(f"op failed: {len(rows)} of {len(found)} devices read\n{result.stdout[-2000:]}")
-    print(f"{'block':<10} {'device':<7} {'model':<28} {'|V_DS| (V)':>10} {'V_DS,sat (V)':>12} {'margin (V)':>10} {'I_D (nA)':>9}")
+    print(table(rows, models))
+
+
+def table(rows, models):
+    """One line per group of units (XMN4_3_2 belongs to XMN4): the first unit, which is the top of a stack,
+    and the least margin in the group."""
+    groups = {}
     for cell, name, vds, vdsat, current in rows:
         vds, vdsat = abs(float(vds)), abs(float(vdsat))
-        print(f"{cell:<10} {name:<7} {models[(cell, name)]:<28} {vds:10.3f} {vdsat:12.3f} {vds - vdsat:10.3f} {abs(float(current)) * 1e9:9.1f}")
+        key = (cell, name.split("_")[0])
+        entry = (vds - vdsat, vds, vdsat, abs(float(current)))
+        if key not in groups:
+            groups[key] = {"model": models[(cell, name)], "count": 0, "first": entry, "least": entry[0]}
+        groups[key]["count"] += 1
+        groups[key]["least"] = min(groups[key]["least"], entry[0])
+    lines = [f"{'block':<10} {'group':<7} {'units':>5} {'model':<28} {'|V_DS| (V)':>10} {'V_DS,sat (V)':>12} "
+             f"{'margin (V)':>10} {'I_D (nA)':>9} {'least (V)':>9}"]
+    for (cell, group), found in groups.items():
+        margin, vds, vdsat, current = found["first"]
+        lines.append(f"{cell:<10} {group:<7} {found['count']:>5} {found['model'].replace('sky130_fd_pr__', ''):<28} "
+                     f"{vds:10.3f} {vdsat:12.3f} {margin:10.3f} {current * 1e9:9.1f} {found['least']:9.3f}")
+    return "\n".join(lines)
 
 
 if __name__ == "__main__":
