@@ -33,12 +33,12 @@ test: build
 
 # each block's shortest bench at the crossing corners, outside CI (make -j3 crossings)
 CROSSING_CORNERS := ss_hot ff_cold ff_hot_low tt_cap_high tt_cap_low
-CROSSING_BENCHES := linesens rgc_loop startup thermal
+CROSSING_BENCHES := linesens rgc_loop startup startup_hold thermal
 CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)-$(corner).log))
 
 crossings: build $(CROSSING_RUNS)
 
 build/crossings/%.log:
 	@mkdir -p build/crossings
-	-$(SIGNOFF) sim crossings/skotem_crossings.toml $(firstword $(subst -, ,$*)) \
+	-$(SIGNOFF) sim crossings/skotem_crossings.toml $(firstword $(subst -, ,$*)) --samples 0 \
 	  --corner $(lastword $(subst -, ,$*)) --out build/crossings/$* > $@ 2>&1

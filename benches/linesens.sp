@@ -4,8 +4,8 @@ VDD vdd 0 {vdd}
 VREF vref_src 0 {vref}
 RREF vref_src vref 10k
 
-Xcore vdd 0 pg pc b x y ptat_core
-Xstart vdd 0 vref pg pc b core_ok startup
+Xcore vdd 0 pg pc b x y d2 ptat_core
+Xstart vdd 0 vref pg pc b x y d2 core_ok startup
 Xmirror vdd 0 pg pc mode_q trim0 trim1 iout ibias out_mirror
 Xcmp vdd 0 ramp vref ibias cmp comparator
 
@@ -20,7 +20,7 @@ VRAMP ramp 0 0.45
 VIOUT iout ramp 0
 
 .nodeset v(pg)=1.011 v(pc)=0.5972 v(b)=0.3958 v(x)=0.08372 v(y)=0.08371 v(xcore.s1)=1.591 v(xcore.s2)=1.592
-+ v(xcore.q)=0.5989 v(xcore.u)=0.6928 v(xcore.r)=0.856 v(xcore.d2)=0.3932 v(xcore.g1)=0.4606 v(xcore.g2)=0.7416 v(xcore.nb)=0.7078
++ v(xcore.q)=0.5989 v(xcore.u)=0.6928 v(xcore.r)=0.856 v(d2)=0.3932 v(xcore.g1)=0.4606 v(xcore.g2)=0.7416 v(xcore.nb)=0.7078
 
 .control
 dc VDD 1.62 1.98 0.01

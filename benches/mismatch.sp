@@ -4,8 +4,8 @@ VDD vdd 0 {vdd}
 VREF vref_src 0 {vref}
 RREF vref_src vref 10k
 
-Xcore vdd 0 pg pc b x y ptat_core
-Xstart vdd 0 vref pg pc b core_ok startup
+Xcore vdd 0 pg pc b x y d2 ptat_core
+Xstart vdd 0 vref pg pc b x y d2 core_ok startup
 Xmirror vdd 0 pg pc mode_q trim0 trim1 iout ibias out_mirror
 Xcmp vdd 0 ramp vref ibias cmp comparator
 
@@ -20,47 +20,114 @@ VRAMP ramp 0 0.45
 VIOUT iout ramp 0
 
 .nodeset v(pg)=1.011 v(pc)=0.5972 v(b)=0.3958 v(x)=0.08372 v(y)=0.08371 v(xcore.s1)=1.591 v(xcore.s2)=1.592
-+ v(xcore.q)=0.5989 v(xcore.u)=0.6928 v(xcore.r)=0.856 v(xcore.d2)=0.3932 v(xcore.g1)=0.4606 v(xcore.g2)=0.7416 v(xcore.nb)=0.7078
++ v(xcore.q)=0.5989 v(xcore.u)=0.6928 v(xcore.r)=0.856 v(d2)=0.3932 v(xcore.g1)=0.4606 v(xcore.g2)=0.7416 v(xcore.nb)=0.7078
 
 .control
-save i(viout) v(vdd) v(core_ok) v(xstart.psense) v(xstart.nsense) v(xstart.kick)
+save i(viout) v(vdd) v(core_ok) v(xstart.psense) v(xstart.nsense) v(xstart.kick) v(xstart.d2_low) v(xstart.xy_off)
 + @m.xstart.xmi1.msky130_fd_pr__nfet_01v8[id] @m.xstart.xmi3.msky130_fd_pr__nfet_01v8[id]
 + @m.xcore.xmn7.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * two sweeps out from 30 C, where the .nodeset holds, each point starting from its neighbour
 * A sweep that started at -20 C read 481 C of error there in one of 30 samples.
 dc temp 30 -20 -5
-let cold_current = i(viout)
-let cold_unit = @m.xcore.xmn7.msky130_fd_pr__nfet_01v8_lvt[id]
-let cold_inject = abs(@m.xstart.xmi1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xstart.xmi3.msky130_fd_pr__nfet_01v8[id])
-let cold_psense = v(vdd) - v(xstart.psense)
-let cold_nsense = v(xstart.nsense)
-let cold_kick = v(xstart.kick)
-let cold_ok = v(vdd) - v(core_ok)
+let current = i(viout)
+let inject = 100 * (abs(@m.xstart.xmi1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xstart.xmi3.msky130_fd_pr__nfet_01v8[id])) / @m.xcore.xmn7.msky130_fd_pr__nfet_01v8_lvt[id]
+let psense = v(vdd) - v(xstart.psense)
+let ok = v(vdd) - v(core_ok)
+let sense = v(xstart.nsense)
+let index = 0
+while index < length(sense)
+  let pick = vector(6)
+  let pick[0] = psense[index]
+  let pick[1] = v(xstart.nsense)[index]
+  let pick[2] = v(xstart.kick)[index]
+  let pick[3] = v(xstart.d2_low)[index]
+  let pick[4] = v(xstart.xy_off)[index]
+  let pick[5] = ok[index]
+  let sense[index] = maximum(pick)
+  let index = index + 1
+end
 dc temp 30 105 5
-let warm_current = i(viout)
-let warm_unit = @m.xcore.xmn7.msky130_fd_pr__nfet_01v8_lvt[id]
-let warm_inject = abs(@m.xstart.xmi1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xstart.xmi3.msky130_fd_pr__nfet_01v8[id])
-let warm_psense = v(vdd) - v(xstart.psense)
-let warm_nsense = v(xstart.nsense)
-let warm_kick = v(xstart.kick)
-let warm_ok = v(vdd) - v(core_ok)
-if length(dc1.cold_current) <> 11 | length(warm_current) <> 16
+let current = i(viout)
+let inject = 100 * (abs(@m.xstart.xmi1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xstart.xmi3.msky130_fd_pr__nfet_01v8[id])) / @m.xcore.xmn7.msky130_fd_pr__nfet_01v8_lvt[id]
+let psense = v(vdd) - v(xstart.psense)
+let ok = v(vdd) - v(core_ok)
+let sense = v(xstart.nsense)
+let index = 0
+while index < length(sense)
+  let pick = vector(6)
+  let pick[0] = psense[index]
+  let pick[1] = v(xstart.nsense)[index]
+  let pick[2] = v(xstart.kick)[index]
+  let pick[3] = v(xstart.d2_low)[index]
+  let pick[4] = v(xstart.xy_off)[index]
+  let pick[5] = ok[index]
+  let sense[index] = maximum(pick)
+  let index = index + 1
+end
+if length(dc1.current) <> 11 | length(current) <> 16
   echo "error: a temperature sweep stopped early"
   quit 1
 end
 
 * -20 to 105 C in 5 C steps, so index 0 is -20 C, 10 is 30 C and 25 is 105 C
 let iramp = vector(26)
+let injection = vector(26)
+let distance = vector(26)
 let index = 0
 while index < 11
-  let iramp[index] = dc1.cold_current[10 - index]
+  let iramp[index] = dc1.current[10 - index]
+  let injection[index] = dc1.inject[10 - index]
+  let distance[index] = dc1.sense[10 - index]
   let index = index + 1
 end
 while index < 26
-  let iramp[index] = warm_current[index - 10]
+  let iramp[index] = current[index - 10]
+  let injection[index] = inject[index - 10]
+  let distance[index] = sense[index - 10]
   let index = index + 1
 end
+
+* a sweep point can land on an unstable solution of the core at about 1.6 times the current, which a
+* transient leaves within 100 us; each point that the figures use and whose core_ok or sense nodes
+* are off their rails is taken again 300 us into a transient from its operating point
+set repaired = 0
+foreach point 0 1 2 10 23 24 25
+  setplot dc2
+  let off_rail = distance[$point]
+  if off_rail > 0.1
+    let celsius = -20 + 5 * $point
+    set celsius_value = "$&celsius"
+    option temp = $celsius_value
+    tran 1u 300u 0 1u
+    let last = length(time) - 1
+    let settled = i(viout)[last]
+    let inject = 100 * (abs(@m.xstart.xmi1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xstart.xmi3.msky130_fd_pr__nfet_01v8[id])) / @m.xcore.xmn7.msky130_fd_pr__nfet_01v8_lvt[id]
+    let settled_inject = inject[last]
+    let psense = v(vdd) - v(xstart.psense)
+    let ok = v(vdd) - v(core_ok)
+    let pick = vector(6)
+    let pick[0] = psense[last]
+    let pick[1] = v(xstart.nsense)[last]
+    let pick[2] = v(xstart.kick)[last]
+    let pick[3] = v(xstart.d2_low)[last]
+    let pick[4] = v(xstart.xy_off)[last]
+    let pick[5] = ok[last]
+    let settled_sense = maximum(pick)
+    set settled_value = "$&settled"
+    set inject_value = "$&settled_inject"
+    set sense_value = "$&settled_sense"
+    setplot dc2
+    let iramp[$point] = $settled_value
+    let injection[$point] = $inject_value
+    let distance[$point] = $sense_value
+    echo "repaired: $celsius_value C"
+    let repaired_count = $repaired + 1
+    set repaired = "$&repaired_count"
+  end
+end
+setplot dc2
+echo "repaired_points = $repaired"
 if minimum(iramp) < 100n
   echo "error: the core is not running at every temperature"
   quit 1
@@ -91,33 +158,9 @@ echo "err_105_c = $&error_105"
 
 * start-up at rest at -20, 30 and 105 C: injector current as a share of I_U (MN7 carries I_U), and
 * the distance of each sense node and core_ok from the rail that the running core must give it
-let inj_share = vector(3)
-let inj_share[0] = 100 * dc1.cold_inject[10] / dc1.cold_unit[10]
-let inj_share[1] = 100 * warm_inject[0] / warm_unit[0]
-let inj_share[2] = 100 * warm_inject[15] / warm_unit[15]
-let sense_off = vector(3)
-let point = 0
-while point < 3
-  if point = 0
-    let distances = vector(4)
-    let distances[0] = dc1.cold_psense[10]
-    let distances[1] = dc1.cold_nsense[10]
-    let distances[2] = dc1.cold_kick[10]
-    let distances[3] = dc1.cold_ok[10]
-  else
-    let warm_index = 15 * (point - 1)
-    let distances = vector(4)
-    let distances[0] = warm_psense[warm_index]
-    let distances[1] = warm_nsense[warm_index]
-    let distances[2] = warm_kick[warm_index]
-    let distances[3] = warm_ok[warm_index]
-  end
-  let sense_off[point] = maximum(distances)
-  let point = point + 1
-end
-foreach index 0 1 2
-  let inj_pct = inj_share[$index]
-  let sense_off_v = sense_off[$index]
+foreach point 0 10 25
+  let inj_pct = injection[$point]
+  let sense_off_v = distance[$point]
   echo "inj_pct = $&inj_pct"
   echo "sense_off_v = $&sense_off_v"
 end

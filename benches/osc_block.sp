@@ -9,8 +9,8 @@ VMODE mode_src 0 {vdd}
 Xmode mode_src 0 0 vdd vdd mode_q sky130_fd_sc_hd__buf_1
 
 * the analog macro, with ammeters on the ramp current, the comparator bias and the oscillator supply
-Xcore vdd 0 pg pc b x y ptat_core
-Xstart vdd 0 vref pg pc b core_ok startup
+Xcore vdd 0 pg pc b x y d2 ptat_core
+Xstart vdd 0 vref pg pc b x y d2 core_ok startup
 Xmirror vdd 0 pg pc mode_q 0 0 iout bias_leg out_mirror
 VPROBE iout ramp 0
 VBIAS bias_leg ibias 0
@@ -37,7 +37,7 @@ CWH clk_hold 0 10f
 
 .nodeset v(pg)={vdd - 0.8094} v(pc)={vdd - 1.2037} v(b)=0.4097 v(x)=0.0837 v(y)=0.0837
 + v(xcore.s1)={vdd - 0.2092} v(xcore.s2)={vdd - 0.2092} v(xcore.q)={vdd - 1.2021} v(xcore.u)={vdd - 1.1079}
-+ v(xcore.r)=0.8725 v(xcore.d2)=0.4071 v(xcore.g1)=0.4606 v(xcore.g2)=0.7416 v(xcore.nb)=0.6492
++ v(xcore.r)=0.8725 v(d2)=0.4071 v(xcore.g1)=0.4606 v(xcore.g2)=0.7416 v(xcore.nb)=0.6492
 + v(xosc_hold.xrst.q)=0
 .ic v(ramp)=0
 

@@ -29,7 +29,7 @@ CLM count_mode 0 5f
 
 .nodeset v(xana.pg)={vdd - 0.81} v(xana.pc)={vdd - 1.20} v(xana.b)=0.41 v(xana.x)=0.084 v(xana.y)=0.084
 + v(xana.xcore.s1)={vdd - 0.21} v(xana.xcore.s2)={vdd - 0.21} v(xana.xcore.q)={vdd - 1.20} v(xana.xcore.u)={vdd - 1.11}
-+ v(xana.xcore.g1)=0.46 v(xana.xcore.g2)=0.74 v(xana.xcore.nb)=0.65 v(xana.xcore.d2)=0.41 v(xana.xcore.r)=0.87
++ v(xana.xcore.g1)=0.46 v(xana.xcore.g2)=0.74 v(xana.xcore.nb)=0.65 v(xana.d2)=0.41 v(xana.xcore.r)=0.87
 .ic v(ramp)=0
 
 * device bypass, because the idle kit cells take most of the load time

@@ -11,8 +11,8 @@ VRAMP ramp 0 0.45
 VSEL sel 0 {vdd}
 
 * core with its probes, loaded as in the product
-Xcore vdd 0 pg pc b x y ptat_core_probe
-Xstart vdd 0 vref pg pc b core_ok startup
+Xcore vdd 0 pg pc b x y d2 ptat_core_probe
+Xstart vdd 0 vref pg pc b x y d2 core_ok startup
 Xmirror vdd 0 pg pc mode_q trim0 trim1 iout ibias out_mirror
 Xcmp vdd 0 ramp vref ibias cmp comparator
 Xbm sel 0 0 vdd vdd mode_q sky130_fd_sc_hd__buf_1
@@ -22,8 +22,8 @@ VIOUT iout ramp 0
 ICHECK 0 x 0
 
 * the cell itself, same load
-Xref vdd 0 ref_pg ref_pc ref_b ref_x ref_y ptat_core
-Xrefstart vdd 0 vref ref_pg ref_pc ref_b ref_ok startup
+Xref vdd 0 ref_pg ref_pc ref_b ref_x ref_y ref_d2 ptat_core
+Xrefstart vdd 0 vref ref_pg ref_pc ref_b ref_x ref_y ref_d2 ref_ok startup
 Xrefmirror vdd 0 ref_pg ref_pc ref_mode ref_trim0 ref_trim1 ref_iout ref_ibias out_mirror
 Xrefcmp vdd 0 ramp vref ref_ibias ref_cmp comparator
 Xrefbm sel 0 0 vdd vdd ref_mode sky130_fd_sc_hd__buf_1
@@ -33,9 +33,9 @@ VREFIOUT ref_iout ramp 0
 IREFCHECK 0 ref_x 0
 
 .nodeset v(pg)=1.011 v(pc)=0.5972 v(b)=0.3958 v(x)=0.08372 v(y)=0.08371 v(xcore.s1)=1.591 v(xcore.s2)=1.592
-+ v(xcore.q)=0.5989 v(xcore.u)=0.6928 v(xcore.r)=0.856 v(xcore.d2)=0.3932 v(xcore.g1)=0.4606 v(xcore.g2)=0.7416 v(xcore.nb)=0.7078
++ v(xcore.q)=0.5989 v(xcore.u)=0.6928 v(xcore.r)=0.856 v(d2)=0.3932 v(xcore.g1)=0.4606 v(xcore.g2)=0.7416 v(xcore.nb)=0.7078
 .nodeset v(ref_pg)=1.011 v(ref_pc)=0.5972 v(ref_b)=0.3958 v(ref_x)=0.08372 v(ref_y)=0.08371 v(xref.s1)=1.591 v(xref.s2)=1.592
-+ v(xref.q)=0.5989 v(xref.u)=0.6928 v(xref.r)=0.856 v(xref.d2)=0.3932 v(xref.g1)=0.4606 v(xref.g2)=0.7416 v(xref.nb)=0.7078
++ v(xref.q)=0.5989 v(xref.u)=0.6928 v(xref.r)=0.856 v(ref_d2)=0.3932 v(xref.g1)=0.4606 v(xref.g2)=0.7416 v(xref.nb)=0.7078
 
 .control
 save xcore.r xcore.r_gate xcore.q xcore.q_gate v.xcore.vbreakn#branch v.xcore.vbreakp#branch

@@ -1,4 +1,4 @@
-.subckt startup vdd vss vref pg pc b core_ok
+.subckt startup vdd vss vref pg pc b x y d2 core_ok
 
 * supply divider, tap at 3/5 of vdd
 * each lvt unit sits in its own p-well on deep n-well with its body on its source, so the five
@@ -60,6 +60,57 @@ XMUN nsense b vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.5
 * the cap to vdd starts nsense high on a fast power-up, which keeps the injector on
 XCN nsense vdd sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
+* nmos loop test, d2_low high while d2 sits more than about 45 mV under b
+* the running core holds d2 within a few mV of b, but after a fast release r winds up, MN8 empties
+* it and the core sinks to a fifth of its current for tens of microseconds with both path tests met
+* a pmos pair of one unit against four, so the b side carries four fifths of the tail at rest
+XMLT ltail pg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMLA d2_low d2 ltail vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLB1 lgood b ltail vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLB2 lgood b ltail vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLB3 lgood b ltail vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLB4 lgood b ltail vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLD lgood lgood vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLM d2_low lgood vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* forcing pair test, xy_off high while x sits more than about n U_T ln 1.25 (7.5 mV at 30 C) over y
+* below its settled current the core runs with x over y, also while d2 follows b and both paths
+* agree, as after a release at ff and 105 C with pc over its settled level
+* five units on x against four on y; W = 2, L = 4 units hold the 3-sigma offset near 4 mV
+XMXT xtail pg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMXA1 xgood x xtail vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXA2 xgood x xtail vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXA3 xgood x xtail vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXA4 xgood x xtail vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXA5 xgood x xtail vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXB1 xy_off y xtail vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXB2 xy_off y xtail vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXB3 xy_off y xtail vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXB4 xy_off y xtail vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* one-to-one mirror load, so the trip point is set by the pair alone
+XMXD1 xgood xgood vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXD2 xgood xgood vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXD3 xgood xgood vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXD4 xgood xgood vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXD5 xgood xgood vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXM1 xy_off xgood vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXM2 xy_off xgood vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXM3 xy_off xgood vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXM4 xy_off xgood vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXM5 xy_off xgood vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* test outputs to the rails
+* d2_low and xy_off reach only 0.45 V at ff, 1.62 V and 105 C, so each drives an lvt inverter with a
+* weak long pmos load, then a plain inverter
+XMLI1 d2_okn d2_low vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLI2 d2_okn d2_low vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMLI3 d2_bad d2_okn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMLI4 d2_bad d2_okn vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXI1 xy_okn xy_off vss vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMXI2 xy_okn xy_off vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMXI3 xy_bad xy_okn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMXI4 xy_bad xy_okn vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * injector on while the nmos path lags, the pmos path is missing or the supply is under the floor
 * a dip therefore always ends with the injector's kick, which lifts the core above its settled
 * current before core_ok rises
@@ -81,6 +132,9 @@ XMI4 i2 vref vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.5
 XMOS okpull brownout vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOK okpre kick okpull vdd sky130_fd_pr__pfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMON okpre brownout vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* test verdicts
+XMOL okpre d2_bad vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOX okpre xy_bad vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMOW1 okpre vref o1 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOW2 o1 vref o2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMOW3 o2 vref o3 vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -100,5 +154,9 @@ CWN nsense vss 5f
 CWS supply_ok vss 5f
 CWO okpre vss 5f
 CWK kick vss 5f
+CWL d2_low vss 5f
+CWXY xy_off vss 5f
+CWLB d2_bad vss 5f
+CWXB xy_bad vss 5f
 
 .ends startup

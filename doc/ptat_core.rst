@@ -16,7 +16,8 @@ vss   ground
 pg    gate of the PMOS mirror, shared with the output mirror
 pc    gate of the PMOS cascodes, shared with the output mirror
 b     gate of the forcing pair, sensed by the start-up
-x, y  self-cascode nodes, for benches only
+x, y  self-cascode nodes, sensed by the start-up
+d2    drain of MN2, sensed by the start-up
 ====  ========================================================
 
 The benches and the start-up probe the inner nodes pg, pc, b, g2, x, y, s1, s2, q, u, r, d2, g1 and nb,

@@ -3,9 +3,11 @@ Start-up
 
 The start-up cell (``cells/startup.spice``) pulls the core out of its zero-current state, lets go
 once the core carries its own current, and tells the controller through ``core_ok`` when the core
-delivers its settled current. ``core_ok`` is the AND of two tests: the supply is above a floor, and
-two different paths of the core agree. The injector is released by the same agreement, so a DC
-condition turns it off and a slow ramp or a dip restarts the core as a fast ramp does.
+delivers its settled current. ``core_ok`` is the AND of four tests: the supply is above a floor,
+two different paths of the core agree, the core's NMOS regulated cascode holds d2 at b, and x is
+not above y. The
+injector is released by the agreement of the paths under the floor, so a DC condition turns it off
+and a slow ramp or a dip restarts the core as a fast ramp does.
 
 Ports
 -----
@@ -18,6 +20,8 @@ vref       input      the macro's VREF pin (0.9 V); floor reference and bias of 
 pg         inout      the core's PMOS mirror gate; sensed and pulled by the injector
 pc         inout      the core's PMOS cascode gate; sensed and pulled by the injector
 b          input      gate of the core's forcing pair; sensed only
+x, y       input      sources of the forcing pair (SC1 and SC2 drains); sensed only
+d2         input      drain of the forcing pair's second device (MN2); sensed only
 core_ok    output     high when the core delivers its current; a kit inverter drives it
 =========  =========  ======================================================================
 
@@ -74,11 +78,36 @@ so a released injector draws no current from pg while the node under it charges.
 A dip under the floor turns the injector on, so every dip ends with the injector's kick, and
 ``core_ok`` rises only after the agreement has released it again.
 
+NMOS loop test
+~~~~~~~~~~~~~~
+
+The running core holds d2 within a few millivolts of b, because the NMOS loop sets d2 one diode
+V_GS above x. After a release from several times the settled current, r winds up while d2 is low,
+MN7 then pulls pg down, and MN8 empties r again. The core then falls to a fifth of its current for
+some 40 us. Both paths carry the same small current in that state, so their agreement holds. A PMOS
+pair of one unit (gate d2) against four units (gate b), with a tail copied from pg and an NMOS mirror
+load, raises ``d2_low`` when d2 sits more than about n U_T ln 4 (39 to 58 mV from -20 to 105 C)
+under b. At rest the b side carries four fifths of the tail and ``d2_low`` sits within 10 mV of vss.
+
+Forcing pair test
+~~~~~~~~~~~~~~~~~
+
+Under its settled current the core runs with x above y, by 10 to 36 mV at a third of the current.
+After a release at ff and 105 C the core sat at 30 % of its current for some 10 us with d2 on b and
+both paths in agreement, while pc stood above its settled level. A second PMOS pair, five W = 2 um,
+L = 4 um units on x against four on y, with a one-to-one NMOS mirror load and a tail copied from pg,
+raises ``xy_off`` when x is more than n U_T ln 1.25 (7.5 mV at 30 C) above y. The units are sized for
+a 3-sigma offset of about 4 mV, which keeps the trip point above zero and below the 13 mV that x
+shows at half the current.
+
+``d2_low`` and ``xy_off`` peak at 0.6 to 1 V, which cannot cut a PMOS, so each drives a W = 4 um,
+L = 0.5 um NMOS that pulls ``okpre`` down.
+
 core_ok
 ~~~~~~~
 
 ``okpre`` is pulled up through two PMOS switches (``brownout`` low and ``kick`` low) against a
-vref-gated sink, and ``brownout`` also pulls it down directly, so ``core_ok`` falls in a dip before
+vref-gated sink, and ``brownout``, ``d2_low`` and ``xy_off`` also pull it down directly, so ``core_ok`` falls in a dip before
 the injector's kick reaches the current. ``okbar`` rides on vdd through a 32 fF MIM capacitor during
 a fast power-up, so the kit inverter (sky130_fd_sc_hd__inv_1) holds ``core_ok`` low before any of the
 sensing has a supply to work with.
@@ -86,23 +115,29 @@ sensing has a supply to work with.
 Bench
 -----
 
-``benches/startup.sp`` runs five copies of core, start-up, output mirror and comparator, each with
-its own vref pin behind 10 kOhm:
+Two testbenches run core, start-up, output mirror and comparator, each copy with its own vref pin
+behind 10 kOhm. ``benches/startup.sp`` holds the ramp and runs once for each ``tramp``.
+``benches/startup_hold.sp`` holds the cases at a steady supply, which do not depend on the ramp:
 
-====  ===================================================================================
-Copy  Case
-====  ===================================================================================
-a     supply ramp from 0 V in ``tramp`` (1 us to 1 ms), every node from 0 V
-b     steady supply, zero-current state: pg, pc, q, u, s1, s2 at vdd, b, x, y at 0 V
-e     steady supply, injector-carried state: pg pulled 1.1 V under vdd, pc and q held at vdd,
-      b at 0 V, so that only the injector's current flows
-d     second run: started, dipped from the supply to 0.9 V for 20 us with 10 us edges
-c     operating point from ``.nodeset``, the reference current ``iref`` and I_U (MN7's current)
-====  ===================================================================================
+=========================  ====  ==============================================================
+Testbench                  Copy  Case
+=========================  ====  ==============================================================
+startup                    one   operating point at the full supply (``iref``, I_U as MN7's
+                                 current), then a supply ramp from 0 V in ``tramp`` (1 us to
+                                 1 ms) with every node from 0 V
+startup_hold               b     steady supply, zero-current state: pg, pc, q, u, s1, s2 at vdd,
+                                 b, x, y at 0 V; its operating point gives ``iref`` for all three
+startup_hold               e     steady supply, injector-carried state: pg pulled 1.1 V under
+                                 vdd, pc and q held at vdd, b at 0 V, so that only the injector's
+                                 current flows
+startup_hold               d     second transient: started, dipped from the supply to 0.9 V for
+                                 20 us with 10 us edges
+=========================  ====  ==============================================================
 
 Copies b and e start where the core cannot start by itself within the run: with the
 gates at their rails only leakage would move them. The reference is present before the supply,
-so the vref pins start at vref.
+so the vref pins start at vref. Each copy costs about 0.8 GB in ngspice, and a deck with five copies
+run once per ramp at three corners exhausted the machine's memory, so no deck holds more than three.
 
 Figures that the bench prints:
 
@@ -112,12 +147,13 @@ Figure                Meaning
 t_start_us            from the supply crossing 1.62 V (copies b and e: from t = 0) until the current
                       stays within 1 % of ``iref``, the injector under 0.02 % of I_U and core_ok
                       high; 1e6 when core_ok was ever high while the current was under half
-                      ``iref``. The startup row judges every print.
+                      ``iref``. The startup row judges the ramps, the startup_hold row the rest.
 ok_false_us           time for which core_ok was high (over half the present supply, supply above
                       0.6 V) while the current was under half ``iref``
 t_settle_us           from core_ok's last rise until the current stays within 0.1 % of ``iref``
-                      (copies b, e and d); the controller's CORE_SETTLE wait must exceed it
-t_settle_ramp_us      the same for copy a, which includes the rest of the supply ramp
+                      (copies b, e and d, row startup_settle); the controller's CORE_SETTLE wait
+                      must exceed it
+t_settle_ramp_us      the same on the ramp, which includes the rest of the supply ramp
 ok_rise_v             supply at core_ok's rise on the ramp; the floor itself on the 1 ms ramp
 ok_fall_v             supply at core_ok's fall in the dip
 inj_peak_ua           injector's peak current in copies b and e
@@ -128,69 +164,57 @@ inj_off_pct           injector current at the operating point, in per cent of I_
 Results
 -------
 
-Figures at tt (schematic, ``signoff sim signoff/skotem.toml startup --corner tt``), with the
-re-sized core of 24 PMOS units per I_U (I_U = 352 nA, iref = 939 nA in fast mode):
+Schematic figures from ``signoff sim signoff/skotem.toml startup startup_hold --corner CORNER`` with
+the re-sized core (I_U = 352 nA at tt). ``t_start_us`` of the ramps is counted from the supply
+crossing 1.62 V, so the 1 ms ramp, on which the core is within 1 % before that, reads 0.
 
 =========  ===========  ===========  ===========  ===========  ===========  ==========
-tramp      copy a       copy b       copy e       copy d       ok_rise_v    ok_fall_v
-           t_start_us   t_start_us   t_start_us   t_start_us   (V)          (V)
+Corner     ramp 1 us    10 us        100 us       copy b       copy e       copy d
+           t_start_us   t_start_us   t_start_us   t_start_us   t_start_us   t_start_us
 =========  ===========  ===========  ===========  ===========  ===========  ==========
-1 us       fails        100.7        95.1         fails        1.80         1.436
-10 us      fails        100.7        95.1         fails        1.80         1.435
-100 us     22.8         100.8        95.2         fails        1.58         1.435
-1 ms       0            100.7        95.1         fails        1.52         1.435
-=========  ===========  ===========  ===========  ===========  ===========  ==========
-
-In the failing tt cases core_ok was high for 27 us (``ok_false_us`` 27.1 to 27.5) while the current was
-under half of ``iref``: after the release the core rises to several times its current, x and b
-overshoot, MN8 empties r, and the core falls back to about 12 % of its current for some 50 us while
-r recharges. Both paths then carry the same small current, so the agreement holds, and the
-reference share on ``psense`` pulls the injector back only after the current has passed under about
-a third. The zero-current start (copy b) and the injector-carried state (copy e) release at 66.7 and
-61.2 us and settle to 0.1 % 41.6 and 41.5 us after core_ok rises (``t_settle_us``); the dip's
-settling from core_ok's rise is 38.4 us. The injector's off-current at the operating point is
-1.2e-5 % of I_U (``inj_off_pct``).
-
-At ss_cold (``signoff sim signoff/skotem.toml startup --corner ss_cold``) the fast ramps pass:
-
-=========  ===========  ===========  ===========  ===========  ===========  ==========
-tramp      copy a       copy b       copy e       copy d       ok_rise_v    ok_fall_v
-           t_start_us   t_start_us   t_start_us   t_start_us   (V)          (V)
-=========  ===========  ===========  ===========  ===========  ===========  ==========
-1 us       71.0         138.1        110.9        32.9         1.62         1.435
-10 us      67.5         138.1        110.9        32.9         1.62         1.435
+tt         106.1        97.7         60.1         108.7        104.5        26.9
+ss_cold    139.8        136.6        98.4         148.7        120.1        37.1
+ff_hot     75.6         52.7         31.1         67.0         67.0         19.0
 =========  ===========  ===========  ===========  ===========  ===========  ==========
 
-``ok_false_us`` is 0 in every copy there, the injector releases at 97.6 us (copy b) and 70.2 us
-(copy e), and ``t_settle_us`` is 56.5 to 56.7 us in copies b and e and 48.0 us after the dip.
+=========  ==============  ==============  ==========  ==========  ============  ============
+Corner     t_settle_us     t_settle_ramp   ok_rise_v   ok_fall_v   inj_peak_ua   inj_off_pct
+           (b, e, d)       _us (1 us)      (1 ms)      (dip)       (b, e)
+=========  ==============  ==============  ==========  ==========  ============  ============
+tt         32.9 to 35.1    33.7            1.524       1.429       1.51          1.2e-5
+ss_cold    48.5 to 55.3    49.1            1.524       1.428       1.23          1.7e-7
+ff_hot     38.6 to 41.3    22.3            1.523       1.429       1.65          7.0e-4
+=========  ==============  ==============  ==========  ==========  ============  ============
 
-The copies b and e show the injector at work: with pg and pc at the supply it pulls about 1 uA from
-pg until the core's two paths agree. Their ``inj_peak_ua`` of 11.6 uA in the tt runs is the charge
-that the switch draws into the node under it in the first microsecond; the bench now takes the
-peak from 1 us on.
+``ok_false_us`` is 0 in every run, and every run ends within 0.1 % of ``iref``. The injector releases
+(``t_release_us``) at 68.6 to 73.0 us at tt, 76.4 to 105.1 us at ss_cold and 39.6 us at ff_hot in
+copies b and e. On the 1 ms ramp core_ok rises at the floor (1.52 V), under the specified supply range,
+and the current reaches 0.1 % only 14 to 88 us after the ramp ends (``t_settle_ramp_us`` 167.5 at tt,
+78.9 at ss_cold, 241.3 at ff_hot), so the 64-cycle wait covers the start at a steady supply but not a
+conversion started while the supply is still ramping below 1.62 V.
 
 Mismatch
 --------
 
 ``benches/mismatch.sp`` checks the start-up at rest in every sample at -20, 30 and 105 C. It prints
 ``inj_pct``, the injector's current in per cent of I_U (limit 0.02), and ``sense_off_v``, the largest
-distance of ``psense``, ``nsense``, ``kick`` and ``core_ok`` from the rail that a running core gives
-them (limit 0.1 V), each once per temperature, so a failing sample shows its own figures.
+distance of ``psense``, ``nsense``, ``kick``, ``d2_low``, ``xy_off`` and ``core_ok`` from the rail
+that a running core gives them (limit 0.1 V), each once per temperature, so a failing sample shows
+its own figures. The row ``startup_mismatch`` runs the 1 us ramp of ``benches/startup.sp`` in each of
+the 30 samples at tt.
 
-At tt with nominal matching (``signoff sim signoff/skotem.toml mismatch --corner tt --samples 0``)
-``inj_pct`` is 3.2e-7 to 4.5e-4 and ``sense_off_v`` 18 to 20 mV at the three temperatures.
+In the 30-sample run at tt (``signoff sim signoff/skotem.toml mismatch --corner tt``, schematic) one
+sample read 206 C at -20 C with the injector at 346 % of I_U and core_ok low. Its sweep point had
+landed on the core's unstable solution (pc at 0.22 V, x 13 mV under y), and a 300 us transient from
+that operating point returned to the settled current. The bench now takes every point that the
+figures use again from such a transient when core_ok or a sense node is off its rail, and prints
+``repaired_points``. Run again alone with signoff's ngspice settings, that sample read -0.59 and
+0.55 C, ``inj_pct`` at most 4.4e-4 and ``sense_off_v`` at most 39 mV, with one point repaired.
 
 Open items
 ----------
 
-- The fast ramps (1 and 10 us) and the dip fail at tt with the re-sized core, as described under
-  Results. The fix belongs either to the core's start-up from an overdriven state (r emptied by MN8
-  while x overshoots) or to a release rule that waits for SC1's gate g1, which is not a port.
-- ss_cold at 100 us and 1 ms and all of ff_hot have not been recorded with this cell and the
-  re-sized core.
-- The 30-sample mismatch run with the check above has not been recorded, nor a power-up transient
-  of a mismatch sample.
 - The divider needs five isolated p-wells on deep n-well in the layout.
-- ``ok_false_us``, ``t_settle_us``, ``inj_off_pct``, ``ok_rise_v``, ``ok_fall_v`` and the mismatch
-  bench's ``inj_pct`` and ``sense_off_v`` have no rows yet; ``t_start_us`` already carries a false
-  core_ok as 1e6.
+- A conversion started while the supply still ramps under 1.62 V can see a current that is not yet
+  within 0.1 %, as described under Results.
+- ``ok_rise_v``, ``ok_fall_v``, ``t_release_us`` and ``inj_peak_ua`` are printed without rows.

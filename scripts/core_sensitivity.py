@@ -19,7 +19,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A")
 CORNERS = {"tt": ("tt", 1.8), "ss": ("ss", 1.62), "ff": ("ff", 1.98)}
 TEMPERATURES = list(range(-20, 110, 5))
-NODES = ("pg", "pc", "b", "x", "y", "xcore.s1", "xcore.s2", "xcore.q", "xcore.u", "xcore.r", "xcore.d2",
+NODES = ("pg", "pc", "b", "x", "y", "xcore.s1", "xcore.s2", "xcore.q", "xcore.u", "xcore.r", "d2",
          "xcore.g1", "xcore.g2", "xcore.nb")
 BOLTZMANN_OVER_Q = 8.617333e-5
 LIBRARY = os.path.join(PDK, "libs.tech", "combined", "continuous")
