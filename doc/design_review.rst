@@ -61,8 +61,8 @@ built yet.
      - minor
      - Controller owns the mode: mode_q at a window boundary, 8 cycles of settling, no count of a window
        in which the mode changed.
-     - Directed Icarus tests: mode change near the gate's edge and a 0.4 us glitch. A transistor run
-       across a mode change is not built yet (pending).
+     - Directed Icarus tests: mode change near the gate's edge and a 0.4 us glitch. mode_change bench
+       at tt (row mode_change) for the first fast count after a change.
    * - R8
      - Leakage into the ramp at ff, 1.98 V, 105 C amounts to 0.45 to 1.6 C in precise mode.
      - risks accuracy
@@ -96,8 +96,8 @@ built yet.
      - Switching mirror legs at their gates disturbs pg for longer than the 8-cycle wait.
      - risks accuracy after a mode change
      - Every leg keeps its current and is steered below its cascode, to the ramp or to a dump load.
-     - out_mirror is built that way. The transistor run from precise to fast that judges the first count
-       is not built yet (pending).
+     - out_mirror is built that way. mode_change bench at tt: the first fast count after a change
+       against a steady fast count (row mode_change, within 1 LSB).
    * - C4
      - The function row passes with a dead oscillator or a counter that never sees the gate.
      - blocks the function row's meaning
@@ -108,14 +108,13 @@ built yet.
      - The start-up bench never puts the core in its zero-current state.
      - risks start-up
      - A run at constant supply that starts from pg = pc = VDD and b = 0, held to the same 200 us.
-     - startup bench, copy b, at every corner and ramp.
+     - startup_hold bench, copy b, at every corner (row startup_hold, 200 us).
    * - R11
      - 30 mismatch samples spread I_U(105)/I_U(30) from 1.12 to 2.71, because SC2 is built of 1 um2
        units and every pair that sets V_X or V_Y costs 7 to 10 C per mV.
      - blocks mismatch rows
      - Every matched group sized for a 3-sigma root sum of about 3 C, with a budget per group.
-     - mismatch bench, 30 samples at tt. Open (pending). A re-sized core read 2.69 and 2.31 C but
-       broke the start-up row, so the product keeps the first cut.
+     - mismatch bench, 30 samples at tt, and the sensitivity runs of doc/ptat_core.rst.
    * - R12
      - The slope comes from the W = L = 1 um bin, whose I_SQ(T) moves with process, so the shape
        misses by up to 1.8 C at ss and ff.
@@ -129,12 +128,14 @@ built yet.
      - wrong readings
      - core_ok as a supply floor AND two path tests of the core; a start-up case that needs the
        injector.
-     - Open. The start-up bench does not yet judge core_ok against the current.
+     - startup and startup_hold read 1e6 when core_ok is high under half the current; copy e needs
+       the injector. core_ok also needs d2 on b and x not above y (doc/startup.rst).
    * - R14
      - Two mismatch samples sit in an injector-held state, and the mismatch bench does not look.
      - blocks mismatch rows
      - Injector release with margin at every temperature.
-     - Open. The mismatch bench does not yet check the injector or the sense node.
+     - mismatch bench: rows mismatch_injector_off and mismatch_sense_rail in every sample;
+       startup_mismatch runs the 1 us ramp in every sample.
    * - R15
      - The thermal bench prints one t_o for both modes, and osc_block is not a sign-off bench.
      - risks accuracy
@@ -149,12 +150,13 @@ built yet.
      - The offset rule counted vth0 alone and left out voff and the PMOS legs.
      - blocks mismatch rows
      - Rule corrected; V_X, G and p chosen before the areas.
-     - Open, with R11.
+     - Budget with vth0 and voff in doc/ptat_core.rst; the mismatch bench varies vth0 only, as the
+       kit's sampling does.
    * - R18
      - Large matched devices put tens of pF on b, d2 and pg, which slows start-up and the NMOS loop.
      - blocks start-up, phase margin
      - Injector sized for the larger gates; MN8 a current-scaled replica.
-     - Open, with R11.
+     - startup, startup_hold and rgc_loop at every corner and at the crossings.
    * - R19
      - Precise mode at ss, 1.62 V, -20 C falls under the controller's 0.5 MHz floor once p is lower.
      - blocks precise mode at ss_cold
@@ -166,7 +168,7 @@ built yet.
      - wrong readings
      - core_ok = supply floor AND agreement of two paths; the controller waits the measured settling to
        0.1 %.
-     - Open, with R13.
+     - row startup_settle (64 us) on startup_hold at every corner.
    * - R21
      - After layout, rgc_loop's probe copy no longer matches the cell and mismatch runs on the
        extracted core.

@@ -56,16 +56,6 @@ ctrl-vvp: $(RTL_BUILD)/skotem_ctrl_cosim.vvp
 $(RTL_BUILD)/skotem_ctrl_cosim.vvp: rtl/skotem_ctrl_cosim.sv $(RTL_SOURCES) | $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -P skotem_ctrl_cosim.CORE_SETTLE=8 -o $@ -s skotem_ctrl_cosim $(RTL_SOURCES) $<
 
-# cosimulation model for the mode-change bench, with a 64-cycle precise window
-# The bench judges the analog settling after mode_q switches the legs, which the window length
-# does not touch, and a 3984-cycle window would triple the run.
-.PHONY: ctrl-vvp-mode
-
-ctrl-vvp-mode: $(RTL_BUILD)/skotem_ctrl_mode.vvp
-
-$(RTL_BUILD)/skotem_ctrl_mode.vvp: benches/mode_change_ctrl.sv rtl/skotem_ctrl_cosim.sv $(RTL_SOURCES) | $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $@ -s skotem_ctrl_mode $(RTL_SOURCES) rtl/skotem_ctrl_cosim.sv $<
-
 # cosimulation check at tt, 1.8 V
 # the bench copy gets the models, the kit cells and $ROOT that the sign-off tool would supply
 $(RTL_BUILD)/ctrl_cosim.spice: top/ctrl_cosim.spice | $(RTL_BUILD)
