@@ -9,8 +9,8 @@ VMODE mode_src 0 {vdd}
 Xmode mode_src 0 0 vdd vdd mode_q sky130_fd_sc_hd__buf_1
 
 * the blocks of the analog macro, with ammeters on the ramp current and the comparator bias
-Xcore vdd 0 pg pc b x y ptat_core
-Xstart vdd 0 vref pg pc b core_ok startup
+Xcore vdd 0 pg pc b x y d2 ptat_core
+Xstart vdd 0 vref pg pc b x y d2 core_ok startup
 Xmirror vdd 0 pg pc mode_q 0 0 iout bias_leg out_mirror
 VPROBE iout ramp 0
 VBIAS bias_leg ibias 0
@@ -35,13 +35,18 @@ VFIX vdd_fix 0 {vdd}
 FFIX 0 fix_bias VBIAS 1
 Xfix vdd_fix 0 vref fix_out fix_bias fix_out comparator
 
-.nodeset v(pg)={vdd - 0.8094} v(pc)={vdd - 1.2037} v(b)=0.4097 v(x)=0.0837 v(y)=0.0837
-+ v(xcore.s1)={vdd - 0.2092} v(xcore.s2)={vdd - 0.2092} v(xcore.q)={vdd - 1.2021} v(xcore.u)={vdd - 1.1079}
-+ v(xcore.r)=0.8725 v(xcore.d2)=0.4071 v(xcore.g1)=0.4606 v(xcore.g2)=0.7416 v(xcore.nb)=0.6492
-+ v(fix_out)={vref}
+* operating point at tt and 30 C, the pmos side referred to vdd
+* Without the start-up's path-test nodes the operating point at ff, 1.62 V and -20 C did not converge.
+.nodeset v(pg)={vdd - 0.7893} v(pc)={vdd - 1.2028} v(b)=0.3958 v(x)=0.0837 v(y)=0.0837
++ v(xcore.s1)={vdd - 0.2085} v(xcore.s2)={vdd - 0.2084} v(xcore.q)={vdd - 1.2011} v(xcore.u)={vdd - 1.1072}
++ v(xcore.r)=0.856 v(d2)=0.3932 v(xcore.g1)=0.4606 v(xcore.g2)=0.7416 v(xcore.nb)=0.7078
++ v(xosc.xrst.q)=0 v(fix_out)={vref}
++ v(xstart.ltail)={vdd - 0.5017} v(xstart.lgood)=0.4865 v(xstart.d2_low)=0
++ v(xstart.xtail)={vdd - 0.7549} v(xstart.xgood)=0.387 v(xstart.xy_off)=0.04
++ v(xstart.d2_okn)={vdd} v(xstart.d2_bad)=0 v(xstart.xy_okn)={vdd} v(xstart.xy_bad)=0
 .ic v(ramp)=0
 
-.option trtol=1 noinit
+.option trtol=1 method=gear noinit itl1=300 itl2=200
 .csparam vsupply = {vdd}
 .csparam vreference = {vref}
 
@@ -54,6 +59,12 @@ let corner_value = vsupply
 set corner_supply = $&corner_value
 echo "supply mode temp f_hz i_a t_o_s" > thermal_osc.txt
 
+* no transient fallback for a failed operating point
+* Its 10 us pseudo-transient leaves the core unsettled: at tt and 0 C, with a .nodeset from an earlier
+* sizing of the core, the oscillator transients ran at 1.5 to 1.7 times the dc sweep's ramp current.
+* A failed operating point now stops the run with an error.
+optran 1 1 1 0 0 0
+
 * supplies: the corner's own for readings, 1.62 V as well above 1.8 V, and 1.8 V for the calibration
 set supplies = ( $corner_supply )
 if $corner_supply > 1.801
@@ -62,6 +73,12 @@ end
 if abs($corner_supply - 1.8) > 0.001
   set supplies = ( $supplies 1.8 )
 end
+
+* each transient's length comes from the dc current at its temperature and the last run's charge
+* term, for five periods and a fifth; a short probe gives the first charge term
+* The two terms are kept as variables, because every analysis starts a plot of its own.
+set charge = 0
+set overhead = 0
 
 foreach supply $supplies
   alterparam vdd = $supply
@@ -85,19 +102,30 @@ foreach supply $supplies
     set temperatures = ( 30 )
   end
 
-  * dc sweep, fast mode
-  * the first point can land on a wrong solution at ss and 1.62 V, so the sweep starts below -20 C
+  * dc sweeps, fast mode, out from 30 C in both directions, where the .nodeset holds
+  * At ff, 1.98 V and -15 C a sweep lost its operating point in either direction and every fallback
+  * failed. 1 pS from every node to ground (gshunt, as gmin is across every junction) lets it
+  * converge; it is taken off again for the transients.
+  option gshunt = 1e-12
   alter vmode = $supply
   alter vfix = 0
   alter ffix gain = 0
+  set sweep_first = -25
+  set sweep_last = 105
   if $calibration = 1
-    dc temp 25 35 5
-  else
-    dc temp -25 105 5
+    set sweep_first = 25
+    set sweep_last = 35
   end
+  dc temp 30 $sweep_first -5
+  set cold_plot = $curplot
   let supply_column = 0 * i(vprobe) + supply_value
   wrdata thermal_dc.txt supply_column i(vprobe)
   unset wr_vecnames
+  dc temp 30 $sweep_last 5
+  set hot_plot = $curplot
+  let supply_column = 0 * i(vprobe) + supply_value
+  wrdata thermal_dc.txt supply_column i(vprobe)
+  option gshunt = 0
 
   * comparator offset at the corner's supply
   if abs($supply - $corner_supply) < 0.001
@@ -114,39 +142,70 @@ foreach supply $supplies
     alter ffix gain = 0
   end
 
-  * oscillator transients from the operating point, precise before fast at each temperature
-  * The first precise run is long enough for six periods at 0.65 MHz (the osc_precise_mhz row)
-  * after 1.5 us. Every later run takes its length from the last precise period, because the
-  * temperatures rise and fast runs at about twice the precise frequency. A 10 ns maximum step
-  * read the frequency 0.08 % above a 0.5 ns step at tt, 30 C in fast mode, and 2 ns (0.015 %)
-  * took the re-sized core past an hour at tt. How much of the step error is left in the ratio to
-  * 30 C has not been measured.
-  alter rhold = 1e12
-  set precise_stop = 11u
+  * probe at 30 C in precise mode, once, with a 10 ns step
+  * 3.5 us holds two periods at 0.65 MHz, the osc_precise_mhz row.
+  if $charge = 0
+    reset
+    alter vfix = 0
+    alter ffix gain = 0
+    alter rhold = 1e12
+    alter vmode = 0
+    option temp = 30
+    tran 1n 3.5u 0 10n
+    let half = supply_value / 2
+    let probe_first = 0
+    let probe_last = 0
+    meas tran probe_first when v(osc_clk)=half rise=1
+    meas tran probe_last when v(osc_clk)=half rise=2
+    let charge_value = 0.5 * {$hot_plot}.vprobe#branch[0] * (probe_last - probe_first)
+    set charge = "$&charge_value"
+  end
+
+  * oscillator transients from the operating point with an empty capacitor, precise before fast
+  * Three periods from the second osc_clk edge, gear integration and a 2 ns maximum step. With the
+  * trapezoidal rule single frequencies moved by up to 0.2 % with the step (0.8 C at p = 0.7), and
+  * 2 ns still read 0.1 % high at tt; gear at 2 ns agreed with the trapezoidal rule at 0.5 ns within
+  * 0.003 %.
+  * Each run starts from a freshly loaded circuit, so that its operating point owes nothing to the
+  * analyses before it.
   foreach celsius $temperatures
-    option temp = $celsius
     foreach level 0 1
+      reset
+      alter vfix = 0
+      alter ffix gain = 0
+      alter rhold = 1e12
+      option temp = $celsius
       set mode = precise
-      set stop = $precise_stop
+      set share = 0.5
       alter vmode = 0
       if $level = 1
         set mode = fast
-        set stop = $fast_stop
+        set share = 1
         alter vmode = $supply
       end
-      tran 1n $stop 0 10n
+      set sweep_plot = $cold_plot
+      let index = (30 - $celsius) / 5
+      if $celsius > 30
+        set sweep_plot = $hot_plot
+        let index = ($celsius - 30) / 5
+      end
+      let settled = {$sweep_plot}.vprobe#branch[index]
+      let expected = $charge / ($share * settled) + $overhead
+      let stop_value = 5.2 * expected
+      set stop = "$&stop_value"
+      tran 1n $stop 0 2n
       let half = supply_value / 2
       let top_level = $reference
       let t_first = 0
       let t_last = 0
-      meas tran t_first when v(osc_clk)=half rise=1 td=1.5u
-      meas tran t_last when v(osc_clk)=half rise=5 td=1.5u
-      let period = (t_last - t_first) / 4
+      meas tran t_first when v(osc_clk)=half rise=2
+      meas tran t_last when v(osc_clk)=half rise=5
+      let period = (t_last - t_first) / 3
 
-      * ramp slope from 0.2 to 0.7 V over the same four cycles
+      * ramp slope from 0.2 to 0.7 V over the same three cycles
       let ramp_time = 0
       let cycle = 1
-      while cycle <= 4
+      while cycle <= 3
         let t_low = 0
         let t_high = 0
         meas tran t_low when v(ramp)=0.2 rise=$&cycle td=$&t_first
@@ -154,16 +213,22 @@ foreach supply $supplies
         let ramp_time = ramp_time + t_high - t_low
         let cycle = cycle + 1
       end
-      let t_o = period - top_level * ramp_time / 4 / 0.5
+      let t_o = period - top_level * ramp_time / 3 / 0.5
       let f_hz = 1 / period
-      meas tran i_ramp avg i(vprobe) from=$&t_first to=$&t_last
+
+      * mean ramp current over the same number of periods, between mid-ramp crossings
+      * The mirror's output node discharges through the ammeter when the switch closes, just as
+      * osc_clk rises, so a window bounded by osc_clk edges took in up to half a spike too many or
+      * too few (0.6 % at tt, 105 C, fast mode).
+      let t_mid_first = 0
+      let t_mid_last = 0
+      meas tran t_mid_first when v(ramp)=0.45 rise=2
+      meas tran t_mid_last when v(ramp)=0.45 rise=5
+      meas tran i_ramp avg i(vprobe) from=$&t_mid_first to=$&t_mid_last
       echo "$supply $mode $celsius $&f_hz $&i_ramp $&t_o" >> thermal_osc.txt
-      if $level = 0
-        let precise_value = 1.5e-6 + 6 * period
-        let fast_value = 1.5e-6 + 3.5 * period
-        set precise_stop = "$&precise_value"
-        set fast_stop = "$&fast_value"
-      end
+      let charge_value = i_ramp * (period - t_o)
+      set charge = "$&charge_value"
+      set overhead = "$&t_o"
     end
   end
 end

@@ -1,11 +1,14 @@
 """Reads the thermal bench's data and prints the accuracy, slope and oscillator-overhead figures.
 
 Each transient gives its period, its mean ramp current and its own t_o, the period less VREF over the
-ramp's slope. The rest of the period is the charge term, C V_REF over the current. At the settled dc
-current I the frequency is f = 1 / (C V_REF / I + t_o), with both terms taken in the mode itself and
-joined by quadratics through -20, 30 and 105 C. The count stored at 30 C and 1.8 V divides every
-reading, which is taken at the supply of the corner. Transients at further temperatures check the
-quadratics, and their difference from the model is printed in C.
+ramp's slope. The rest of the period is the charge term, C V_REF over the mode's share of the dc sweep's
+current I, so the frequency is f = 1 / (K / I + t_o) with K = I (1 / f - t_o) in each mode. K and t_o
+are joined by quadratics through -20, 30 and 105 C and evaluated at the dc current on its 5 C grid. The
+count stored at 30 C and 1.8 V divides every reading, which is taken at the supply of the corner.
+Transients at further temperatures check the quadratics, and their difference from the model is
+printed in C. The transient's own mean current only shows that the transient ran at the dc sweep's
+operating point. It spikes at every reset, so its mean over four periods depends on the time step,
+and the dc current is the better measure of the charge that the ramp receives.
 """
 import argparse
 import math
@@ -23,13 +26,22 @@ DC_HEADER = ["temp-sweep", "supply_column", "i(vprobe)"]
 VOS_HEADER = ["temp", "vos_v"]
 OSC_HEADER = ["supply", "mode", "temp", "f_hz", "i_a", "t_o_s"]
 
+# each mode's ramp current as a share of the dc sweep's fast-mode current
+SHARES = {"fast": 1.0, "precise": 0.5}
+SHARE_TOLERANCE = 0.01
+
 
 def same(a, b):
     return abs(a - b) < 1e-3
 
 
 def read_dc(path):
-    """{supply: (temperatures, currents)} from the dc sweeps, -20 C and above."""
+    """{supply: (temperatures, currents)} from the dc sweeps, -20 C and above.
+
+    The two sweeps of a supply start from the same point at 30 C. Their two operating points there
+    converge apart by up to about 1e-4 (ff_hot), which is 0.04 C, so they must agree to 5e-4 and their
+    mean is kept.
+    """
     sweeps = {}
     with open(path) as handle:
         header = handle.readline().split()
@@ -53,7 +65,15 @@ def read_dc(path):
     result = {}
     for supply, points in sweeps.items():
         points.sort()
-        result[supply] = tuple(list(column) for column in zip(*points))
+        merged = []
+        for temperature, current in points:
+            if merged and merged[-1][0] == temperature:
+                if abs(current - merged[-1][1]) > 5e-4 * merged[-1][1]:
+                    raise ValueError(f"{path}: dc points at {temperature:g} C and {supply:g} V disagree")
+                merged[-1] = (temperature, (current + merged[-1][1]) / 2)
+                continue
+            merged.append((temperature, current))
+        result[supply] = tuple(list(column) for column in zip(*merged))
         calib.check_increasing(result[supply][0], f"{path} temperatures at {supply:g} V")
     return result
 
@@ -102,6 +122,28 @@ def read_oscillator(path):
     return table
 
 
+def check_ramp_currents(dc, oscillator):
+    """Fails a transient whose mean ramp current is not the dc sweep's at its supply and temperature.
+
+    A transient that started from a wrong or unsettled operating point runs at another current, and
+    its frequency then stands for another temperature. The mean current itself is good to about 0.3 %,
+    so the tolerance of 1 % catches such a start (1.5 to 1.7 times the current were seen), and smaller
+    departures show in the checks against the model.
+    """
+    for (supply, mode, temperature), (_, current, _) in sorted(oscillator.items()):
+        if supply not in dc:
+            raise ValueError(f"no dc sweep at {supply:g} V for the {mode} run at {temperature:g} C")
+        temperatures, currents = dc[supply]
+        matches = [k for k, t in enumerate(temperatures) if abs(t - temperature) < 1e-6]
+        if not matches:
+            raise ValueError(f"no dc point at {temperature:g} C and {supply:g} V for the {mode} run")
+        ratio = current / (SHARES[mode] * currents[matches[0]])
+        if abs(ratio - 1) > SHARE_TOLERANCE:
+            raise ValueError(f"{mode} ramp current at {supply:g} V and {temperature:g} C is {ratio:.4f} times "
+                             f"{SHARES[mode]:g} of the dc sweep's, so the transient did not run at the settled "
+                             f"operating point")
+
+
 def quadratic(points, x):
     (x0, y0), (x1, y1), (x2, y2) = points
     return (y0 * (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2))
@@ -113,26 +155,21 @@ def label(temperature):
     return f"m{-temperature:g}" if temperature < 0 else f"{temperature:g}"
 
 
-def run_terms(oscillator, supply, temperature):
-    """{mode: (charge, t_o, share)} of the transients at one point; share is the mode's current over fast's."""
+def run_terms(oscillator, supply, temperature, dc_current):
+    """{mode: (K, t_o)} of the transients at one point, K being the charge term times the dc current."""
     terms = {}
     for mode in calib.MODES:
         key = (supply, mode, temperature)
         if key not in oscillator:
             raise ValueError(f"no {mode} run at {supply:g} V and {temperature:g} C")
-        frequency, current, overhead = oscillator[key]
-        terms[mode] = [current * (1 / frequency - overhead), overhead, current]
-    fast_current = terms["fast"][2]
-    if not terms["precise"][2] < fast_current:
-        raise ValueError(f"precise ramp current is not below fast at {supply:g} V and {temperature:g} C")
-    for mode in calib.MODES:
-        terms[mode][2] /= fast_current
-    return {mode: tuple(values) for mode, values in terms.items()}
+        frequency, _, overhead = oscillator[key]
+        terms[mode] = (dc_current * (1 / frequency - overhead), overhead)
+    return terms
 
 
 def frequency(terms, dc_current):
-    charge, overhead, share = terms
-    return 1.0 / (charge / (share * dc_current) + overhead)
+    charge, overhead = terms
+    return 1.0 / (charge / dc_current + overhead)
 
 
 class Reading:
@@ -143,11 +180,11 @@ class Reading:
         self.temperatures, self.currents = dc
         if min(self.temperatures) > -20 or max(self.temperatures) < 105 or 30.0 not in self.temperatures:
             raise ValueError(f"dc sweep at {supply:g} V must cover -20 to 105 C and hold 30 C")
-        self.points = {t: run_terms(oscillator, supply, t) for t in MODEL_TEMPERATURES}
+        self.points = {t: run_terms(oscillator, supply, t, self.current(t)) for t in MODEL_TEMPERATURES}
 
     def terms(self, mode, temperature):
         return tuple(quadratic([(t, self.points[t][mode][k]) for t in MODEL_TEMPERATURES], temperature)
-                     for k in range(3))
+                     for k in range(2))
 
     def current(self, temperature):
         return calib.interpolate(temperature, self.temperatures, self.currents)
@@ -168,7 +205,7 @@ def calibration_frequencies(dc, oscillator):
     if CALIBRATION_TEMPERATURE not in temperatures:
         raise ValueError(f"no dc point at {CALIBRATION_TEMPERATURE:g} C and {CALIBRATION_SUPPLY:g} V")
     current = currents[temperatures.index(CALIBRATION_TEMPERATURE)]
-    terms = run_terms(oscillator, supply, CALIBRATION_TEMPERATURE)
+    terms = run_terms(oscillator, supply, CALIBRATION_TEMPERATURE, current)
     return {mode: frequency(terms[mode], current) for mode in calib.MODES}
 
 
@@ -187,15 +224,16 @@ def check_points(reading, oscillator, calibration):
     for temperature in temperatures:
         if not reading.temperatures[0] < temperature < reading.temperatures[-1]:
             raise ValueError(f"check at {temperature:g} C is outside the dc sweep")
-        measured = run_terms(oscillator, reading.supply, temperature)
         for mode in calib.MODES:
-            settled = frequency(measured[mode], reading.current(temperature))
+            if (reading.supply, mode, temperature) not in oscillator:
+                raise ValueError(f"no {mode} run at {reading.supply:g} V and {temperature:g} C")
+            measured = oscillator[(reading.supply, mode, temperature)][0]
             model = reading.frequency(mode, temperature)
             step = 1.0
             log_slope = (math.log(reading.frequency(mode, temperature + step))
                          - math.log(reading.frequency(mode, temperature - step))) / (2 * step)
-            residual = math.log(settled / model) / log_slope
-            checks.append((mode, temperature, residual, settled / calibration[mode]))
+            residual = math.log(measured / model) / log_slope
+            checks.append((mode, temperature, residual, measured / calibration[mode]))
     return checks
 
 
@@ -268,6 +306,7 @@ def main():
 
     dc = read_dc(os.path.join(args.dir, "thermal_dc.txt"))
     oscillator = read_oscillator(os.path.join(args.dir, "thermal_osc.txt"))
+    check_ramp_currents(dc, oscillator)
     calibration = calibration_frequencies(dc, oscillator)
     supplies = reading_supplies(dc, oscillator)
 

@@ -41,12 +41,14 @@ is node ``cmp``.
 Capacitor
 ---------
 
-The capacitor is 15.5 um by 15.5 um, 490 fF at the typical MIM corner, with
+The capacitor is 12.7 um by 12.7 um, 330 fF at the typical MIM corner, with
 its top plate (c0) on the ramp and its bottom plate on vss. With the 20 fF wire
-estimate and the devices on the ramp, the ramp capacitance is about 0.55 pF at
-tt. The MIM corner moves it by about +11 % (ss_cold) and -11 % (ff_hot), which
-is why the frequency differs between those corners at the same current. The
-mirror's output node carries about 5 % of the total. Its charge reaches the
+estimate and the devices on the ramp, the ramp capacitance is 0.387 pF at tt,
+0.432 pF at ss_cold and 0.344 pF at ff_hot (the thermal testbench's fast-mode
+charge term at 30 C over VREF, schematic, runs below). The MIM corner thus
+moves it by +11.6 % and -11.0 %, which is why the frequency differs between
+those corners at the same current. The mirror's output node carries about 5 %
+of the total. Its charge reaches the
 ramp through the ammeter only when the switch closes, so the benches take the
 ramp current as the mean over whole periods.
 
@@ -207,21 +209,56 @@ leak_pct                 0.0027    0.0037    0.0158
 
 ``osc_clk`` was within 0.001 % of the rails at every corner, with edges of
 0.12 to 0.16 ns. The 105 C run at ss_cold (the crossing) had tau = 0.37 ns and
-a pulse of 4.74 ns. The frequencies and ``t_o`` agree with the thermal
-testbench's transients at the same corner within 0.01 % and 0.02 ns.
+a pulse of 4.74 ns. With the first-cut core the frequencies and ``t_o`` agreed
+with the thermal testbench's transients at the same corner within 0.01 % and
+0.02 ns.
 
 Thermal testbench
 -----------------
 
-``benches/thermal.sp`` gives the accuracy and slope figures. It sweeps the
-macro's fast-mode current in DC from -20 to 105 C with the ramp held at
-0.45 V, and runs oscillator transients from the operating point in both modes.
-Each transient prints its frequency, its mean ramp current and its own
-``t_o``. The post-script (``benches/thermal_post.py``) splits each period into
-``t_o`` and the charge term C VREF / I, joins each term over -20, 30 and 105 C
-by a quadratic in each mode, and evaluates the frequency at the settled DC
-current on the 5 C grid. The precise mode's current is the DC current times the
-precise-to-fast ratio of the transients.
+``benches/thermal.sp`` gives the accuracy, slope and model-fit figures. It
+sweeps the macro's fast-mode current in DC with the ramp held at 0.45 V, in 5 C
+steps out from 30 C to -25 C and to 105 C. At ff_hot, 1.98 V and -15 C a sweep
+lost its operating point in either direction, and every fallback failed, so the
+DC sweeps run with 1 pS from every node to ground (``gshunt``, the size of the
+gmin that ngspice puts across every junction). It is off again for the
+operating points and transients that follow. The deck then runs
+oscillator transients in both modes from the operating point with the
+capacitor empty. Each transient measures three periods from the second rising
+edge of ``osc_clk``, with gear integration and a 2 ns maximum step (see Time
+step): the frequency, the mode's own ``t_o`` and the mean ramp current. The
+mean current is taken between crossings of 0.45 V in the middle of the ramp,
+because the mirror's output node discharges through the ammeter as the switch
+closes, just when ``osc_clk`` rises. Each run lasts 5.2 periods, predicted from
+the DC current at its temperature and the charge term of the run before it, so
+the number of periods is fixed and not the time. A short probe in precise mode
+at 30 C gives the first charge term.
+
+The post-script (``benches/thermal_post.py``) writes each period as
+K / I + ``t_o``, where I is the DC sweep's current at the transient's
+temperature and supply and K = I (1 / f - ``t_o``) is the mode's charge term
+referred to it. K and ``t_o`` are joined over -20, 30 and 105 C by a
+quadratic in each mode and evaluated at the DC current on the 5 C grid. The
+transient's own mean current serves only to show that the transient ran at the
+DC sweep's operating point: in fast mode it must equal the DC current and in
+precise mode half of it, each within 1 %, or the post-script stops with an
+error and the bench gives no figure. The mean current includes a spike at every
+reset. In the runs below it came within 0.04 % of the DC current at tt and
+ss_cold but only within 0.61 % at ff_hot, while the frequencies there agreed
+with the DC current, so it cannot serve as the charging current itself. Smaller
+departures of a transient from its operating point show in ``fit_err_c``.
+
+Every transient starts from a freshly loaded circuit (``reset``), so that its
+operating point owes nothing to the analyses before it. The
+``.nodeset`` holds the typical operating point of the core at 30 C, with the
+PMOS side referred to vdd so that it follows the supply, and the states of the
+reset latch and of the start-up's path tests. Without the start-up's nodes the
+operating point at ff, 1.62 V and -20 C did not converge. ngspice's transient
+fallback for a failed operating point is turned off (``optran 1 1 1 0 0 0``),
+so a failed operating point stops the run with an error. The fallback
+integrates for 10 us, and with a ``.nodeset`` from an earlier sizing of the core
+it left the transient at tt and 0 C at 1.5 to 1.7 times the DC current, with pc
+at 0.39 V instead of 0.58 V.
 
 The count is stored at 30 C and 1.8 V and every reading is taken at the
 corner's own supply (1.62 V at ss_cold, 1.98 V at ff_hot). ff_hot is also read
@@ -230,75 +267,127 @@ at 1.62 V. The deck changes the supply with ``alterparam`` and ``reset``, so the
 the accuracy row judges.
 
 Transients at 0 and 70 C in both modes, at the corner's supply, check the
-quadratics. The post-script evaluates each check at the DC current of its
-temperature with its own measured ``t_o`` and charge term, prints its reading
-through the curve as ``err_c``, and prints its difference from the model in C
+quadratics. The post-script prints each check's reading through the curve as
+``err_c``, and the difference of its measured frequency from the model in C
 (``fit_err_c``, row ``osc_model_fit``, within 0.5 C). The comparator's offset
 comes from a copy of the comparator in unity feedback (``inp`` at VREF,
 ``inn`` and ``out`` joined), fed with a copy of the macro's own bias current by
 a current-controlled source. It settles at VREF less its offset. The copy is
 powered only for three operating points at -20, 30 and 105 C at the corner's
-supply. In the DC sweeps it forced gmin or source stepping at every point (a
-pseudo-transient operating point at ff_hot and 1.62 V with the resized core),
-and in a transient the loop would ring.
+supply. In the DC sweeps it forced gmin or source stepping at every point, and
+in a transient the loop would ring.
 
-With the first-cut core the deck took 2.3 minutes at tt, 3.3 at ss_cold and
-4.6 at ff_hot of one core.
+With the resized core the deck took 10.4 minutes at tt and 14.7 at ss_cold
+on one core of a machine shared with other runs. ff_hot, with three supplies,
+took 17.4 minutes with four periods a transient, the version before the last.
 
 Overhead and offset
 -------------------
 
 From ``signoff sim signoff/skotem.toml thermal --corner CORNER``, schematic,
-with the first-cut core (p of 1.42 to 1.53) and a 1 ns maximum step. The drift
-is that of ``f t_o`` from 30 C at the same supply, and the offset is the
-comparator's. The last column is the reading error that the drift causes
-against the typical curve at p = 0.7, -(drift - drift at tt) x T / p.
+with the resized core (p of 0.71 to 0.74), gear integration and a 2 ns maximum
+step. The tt and ss_cold rows come from the deck as committed, the ff_hot rows
+from the version before it, which measured four periods a transient instead of
+three and ran with an earlier start-up cell. The drift is that of ``f t_o``
+from 30 C at the same supply, and the offset is the comparator's at the
+corner's supply. The last column is the reading error that the drift causes
+against the typical curve, -(drift - drift at tt) x T / p, with the corner's
+own p.
 
 =====================  =======  =======  ========  =========  =========  ===========  =========
 Point                  Mode     f (MHz)  t_o (ns)  f t_o (%)  drift (%)  offset (mV)  error (C)
 =====================  =======  =======  ========  =========  =========  ===========  =========
-tt, -20 C              fast     1.8686   8.35      1.560      -0.570     1.19         0
-tt, 30 C               fast     2.6644   8.00      2.131      0          1.68
-tt, 105 C              fast     3.6557   8.22      3.004      +0.873     2.40         0
-tt, -20 C              precise  0.9409   9.65      0.908      -0.301                  0
-tt, 30 C               precise  1.3448   8.99      1.209      0
-tt, 105 C              precise  1.8525   9.00      1.667      +0.458                  0
-ss_cold, -20 C         fast     1.5043   10.81     1.627      -0.586     -0.55        +0.06
-ss_cold, 30 C          fast     2.1883   10.11     2.213      0          -0.24
-ss_cold, 105 C         fast     3.0379   10.30     3.130      +0.918     0.17         -0.24
-ss_cold, -20 C         precise  0.7587   11.13     0.845      -0.269                  -0.12
-ss_cold, 30 C          precise  1.1064   10.07     1.114      0
-ss_cold, 105 C         precise  1.5435   10.00     1.544      +0.429                  +0.16
-ff_hot, -20 C          fast     2.3064   8.75      2.019      -0.539     6.02         -0.11
-ff_hot, 30 C           fast     3.2304   7.92      2.558      0          6.58
-ff_hot, 105 C          fast     4.3848   7.78      3.413      +0.855     7.61         +0.10
-ff_hot, -20 C          precise  1.1604   12.52     1.452      -0.314                  +0.05
-ff_hot, 30 C           precise  1.6286   10.84     1.766      0
-ff_hot, 105 C          precise  2.2181   10.13     2.248      +0.482                  -0.13
-ff_hot, 1.62 V, -20 C  fast     2.3063   7.67      1.768      -0.676     1.97         +0.38
-ff_hot, 1.62 V, 30 C   fast     3.2272   7.57      2.445      0          2.88
-ff_hot, 1.62 V, 105 C  fast     4.3684   8.07      3.526      +1.082     4.21         -1.13
-ff_hot, 1.62 V, -20 C  precise  1.1624   8.84      1.027      -0.375                  +0.27
-ff_hot, 1.62 V, 30 C   precise  1.6307   8.60      1.402      0
-ff_hot, 1.62 V, 105 C  precise  2.2197   8.77      1.947      +0.545                  -0.47
+tt, -20 C              fast     2.3532   6.73      1.585      -0.433     1.03         0
+tt, 30 C               fast     2.6445   7.63      2.018      0          1.76
+tt, 105 C              fast     3.0783   9.15      2.817      +0.799     2.76         0
+tt, -20 C              precise  1.1861   6.72      0.797      -0.244                  0
+tt, 30 C               precise  1.3350   7.80      1.041      0
+tt, 105 C              precise  1.5592   9.27      1.446      +0.404                  0
+ss_cold, -20 C         fast     2.0678   8.71      1.802      -0.370     -0.69        -0.22
+ss_cold, 30 C          fast     2.3197   9.36      2.172      0          -0.24
+ss_cold, 105 C         fast     2.6905   10.95     2.947      +0.775     0.36         +0.13
+ss_cold, -20 C         precise  1.0446   7.82      0.816      -0.156                  -0.31
+ss_cold, 30 C          precise  1.1736   8.29      0.973      0
+ss_cold, 105 C         precise  1.3670   9.45      1.292      +0.319                  +0.45
+ff_hot, -20 C          fast     2.6776   7.22      1.934      -0.507     5.84         +0.25
+ff_hot, 30 C           fast     3.0158   8.09      2.441      0          6.86
+ff_hot, 105 C          fast     3.5277   8.83      3.114      +0.673     8.41         +0.64
+ff_hot, -20 C          precise  1.3476   9.52      1.283      -0.329                  +0.29
+ff_hot, 30 C           precise  1.5201   10.61     1.612      0
+ff_hot, 105 C          precise  1.7816   11.31     2.016      +0.403                  +0.01
+ff_hot, 1.62 V, -20 C  fast     2.6767   6.45      1.726      -0.547                  +0.39
+ff_hot, 1.62 V, 30 C   fast     3.0142   7.54      2.272      0
+ff_hot, 1.62 V, 105 C  fast     3.5088   9.55      3.351      +1.079                  -1.43
+ff_hot, 1.62 V, -20 C  precise  1.3502   6.42      0.867      -0.319                  +0.26
+ff_hot, 1.62 V, 30 C   precise  1.5226   7.79      1.186      0
+ff_hot, 1.62 V, 105 C  precise  1.7828   9.41      1.677      +0.491                  -0.44
 =====================  =======  =======  ========  =========  =========  ===========  =========
 
-Against typical, the drift of ``f t_o`` costs at most 0.24 C at ss_cold and
-0.13 C at ff_hot at the corner's supply, inside the budget of 1 C. Read at
-1.62 V, ff_hot costs 1.13 C in fast mode at 105 C, because the comparator is
-slower at the low supply when hot (``t_o`` of 8.07 ns against 7.78 ns at
-1.98 V). That is the supply item of the error budget. The offset moves by 0.7
-to 1.3 mV from 30 to 105 C, and its drift against tt is at most 0.6 mV (ff_hot
-at 1.62 V), which is 0.07 % of VREF and 0.36 C at p = 0.7 and 105 C. The offset
-acts through the slope, so it is already part of each mode's ``t_o``.
+At the corner's supply the drift of ``f t_o`` against typical costs at most
+0.45 C at ss_cold and 0.64 C at ff_hot, inside the budget of 1 C. Read at
+1.62 V, ff_hot costs 1.43 C in fast mode at 105 C, because ``t_o`` rises more
+with temperature at the low supply (9.55 ns at 105 C against 8.83 ns at
+1.98 V). The offset moves by 1.0 to 1.6 mV from 30 to 105 C at tt and ff_hot
+and by 0.6 mV at ss_cold. It acts through the slope, so it is already part of
+each mode's ``t_o``.
 
-The checks at 0 and 70 C differ from the model by at most 0.05 C at every
-corner (``fit_err_c``), so the quadratics in temperature hold between their
-points. The accuracy row itself (first-cut core, tt curve) read -0.18 to
-0.05 C at tt before the curve was made again with this model, -2.52 to
-3.50 C at ss_cold and -4.60 to 2.12 C at ff_hot, where 1.62 V adds about
--1.2 C at 105 C. These belong to the core's shape, which the resized core
-replaces.
+Accuracy at the corners
+-----------------------
+
+The curve in ``cal/thermal_tt.csv`` comes from the tt run below. Every figure
+is from the schematic and ``signoff sim signoff/skotem.toml thermal --corner
+CORNER``, with ``err_c`` read through that curve. ff_hot is the run of the
+previous deck version (see above).
+
+=========================  ==========  ==========  ==========  ==============
+Figure                     tt          ss_cold     ff_hot      ff_hot, 1.62 V
+=========================  ==========  ==========  ==========  ==============
+iu_ratio_105               1.1739      1.1701      1.1780      1.1780
+p                          0.7253      0.7106      0.7411      0.7411
+slope_fast_khz_per_c       5.459       4.656       6.459       6.238
+slope_precise_khz_per_c    2.822       2.430       3.300       3.283
+err_c, fast (C)            0           -2.75/-0.28 -0.95/+2.05 -1.09/-0.02
+err_c, precise (C)         0           -1.65/+0.33 -1.28/+1.05 -0.52/+1.36
+err_c, checks (C)          -0.04/0.18  -2.00/0.07  -0.92/1.74
+fit_err_c (C)              -0.04/0.18  -0.09/0.26  0.03/0.63
+=========================  ==========  ==========  ==========  ==============
+
+The accuracy row is met at every corner, with 0.25 C of margin at ss_cold in
+fast mode. The model fit (``osc_model_fit``) is met at tt and ss_cold and missed
+at ff_hot, where ``t_o`` at 70 C lies 0.24 ns (fast) and 0.82 ns (precise)
+under the quadratic through -20, 30 and 105 C, while K lies within 0.03 % of
+its own. Whether that bend is the circuit's or the integration's has not been
+settled.
+
+The error splits into three terms, found by replacing the corner's parts of the
+reading with typical ones one at a time: the shape of the DC current I(T)/I(30)
+against tt, the DC current's step from the calibration supply to the reading
+supply, and the oscillator (``t_o``, offset and charge term, with their own
+change between the two supplies).
+
+=====================  =======  ============  =============  ==========  =====
+Point                  Mode     shape (C)     supply (C)     oscillator  total
+=====================  =======  ============  =============  ==========  =====
+ss_cold, -20 C         fast     +1.02         -0.01          -1.29       -0.28
+ss_cold, 30 C          fast     0             -0.01          -1.13       -1.14
+ss_cold, 105 C         fast     -1.35         -0.01          -1.23       -2.58
+ss_cold, -20 C         precise  +1.02         -0.01          -0.67       +0.34
+ss_cold, 105 C         precise  -1.33         -0.01          -0.19       -1.53
+ff_hot, -20 C          fast     -1.10         +0.01          +0.15       -0.95
+ff_hot, 105 C          fast     +1.45         +0.01          +0.60       +2.05
+ff_hot, -20 C          precise  -1.10         +0.01          -0.18       -1.28
+ff_hot, 105 C          precise  +1.44         +0.01          -0.39       +1.05
+ff_hot, 1.62 V, 105 C  fast     +1.46         -0.01          -1.70       -0.26
+=====================  =======  ============  =============  ==========  =====
+
+The shape term reaches 1.35 C at ss_cold and 1.46 C at ff_hot, with opposite
+signs, because p moves from 0.711 to 0.741 across process. It is inside its
+budget of 1.5 C. The DC current's own supply step is about 0.01 C. The
+oscillator term at ss_cold is mostly a level: the comparator is 0.75 ns faster
+at 1.8 V than at 1.62 V at 30 C (``t_o`` of 8.61 ns against 9.36 ns in fast
+mode), which moves the stored count 0.25 % and every reading by about -1.1 C.
+The same difference read 8.59 ns and 9.35 ns with a 1 ns step and 8.57 ns and
+9.34 ns with 0.5 ns (scratch runs of the deck's circuit, schematic).
 
 Time step
 ---------
@@ -320,7 +409,16 @@ fast run of ``osc_block`` at tt read 2.66606 MHz with a 10 ns maximum step,
 2.66369 MHz with 2 ns, 2.66394 MHz with 1 ns and 2.66406 MHz with 0.5 ns. The
 oscillator's own testbenches (osc_block, thermal) use 2 ns, within 0.015 % of
 the 0.5 ns result, because the resized core made 1 ns runs about three times
-longer.
+longer. The error of a larger step does not fall smoothly with the step, so it
+does not cancel in the ratio to 30 C. With the resized core at ss_cold, 10 ns
+read 0.20 % above 2 ns in fast mode at 30 C but within 0.03 % at -20, 0, 70 and
+105 C, and 4 ns read 0.20 % above 2 ns in precise mode at -20 C, where 10 ns,
+2 ns and 1 ns agreed within 0.004 %. At tt even 2 ns read 0.12 % (0 C) and
+0.08 % (70 C) above a 0.5 ns step in fast mode, while the gear method at 2 ns
+agreed with the trapezoidal rule at 0.5 ns within 0.003 %, and cost less than
+the trapezoidal rule at 2 ns. The thermal testbench therefore integrates with
+gear at 2 ns. These comparisons are scratch runs of the thermal testbench's
+circuit (schematic). At p = 0.7, 0.1 % is 0.4 C.
 
 The whole-circuit benches (top, top_tt, power, mode_change) keep a 10 ns
 step and set ``bypass=1`` for speed, which lets ngspice skip devices whose
@@ -336,45 +434,97 @@ mode-change bench runs without it.
 Mode change
 -----------
 
-``benches/mode_change.sh`` runs the whole circuit (``skotem_analog`` and the
-controller through d_cosim, as in ``top``) from precise to fast mode at tt.
-It uses a cosimulation model with a 64-cycle precise window
-(``benches/mode_change_ctrl.sv``, built by ``make ctrl-vvp-mode``), because
-the case judges the analog settling after ``mode_q`` switches the legs, which
-the window length does not touch, and a 3984-cycle window would make the run
-several times longer. The run starts in precise mode from the operating
-point. The mode pin rises at 40.3 us, inside the first precise window, so that
-window is dropped. ``mode_q`` rises when it closes, the first fast window opens
-8 cycles later, and the next fast window follows it. The deck reads both
-delivered words, counts the ``osc_clk`` edges in each gate by bisection, and
-measures the mean frequency over the edges of each gate.
+``mode_q`` never switches a leg's current. Each fast leg keeps its current and
+is steered below its cascode, to the ramp in fast mode and to the dump load in
+precise mode, so pg and pc carry the same load in both modes. In a scratch run
+of the macro with the ramp held at 0.45 V (schematic, tt), the ramp current
+was within 0.03 % of its settled value from 0.1 us after ``mode_q`` rose, pg
+moved by 1 uV and pc by 40 uV, and the fast-to-precise current ratio was
+1.9999. The dump node falls from 0.61 to 0.57 V when the fast legs leave it,
+and only the trim legs see it.
+
+``benches/mode_change.sh`` checks the change on the whole circuit
+(``skotem_analog`` and the controller through d_cosim, as in ``top``) at tt. It
+builds two decks from ``benches/mode_change.sp`` and runs them side by side,
+each on one thread. In both the mode pin is high from the start, so the
+controller raises its ``mode_q`` at its first window boundary and opens the
+first window 8 cycles later.
+
+* The change run starts from the precise-mode operating point with the legs
+  on the controller's ``mode_q``, so its first window is the first count after
+  the change.
+* The steady run starts from the fast-mode operating point with the legs held
+  fast by a kit buffer, so its first window counts a settled oscillator.
+
+Each run reads its first word against the ``osc_clk`` edges in the gate, with
+the edge count of the ``top`` bench, and measures the mean frequency over
+those edges.
+
+The script first finds each run's operating point without device bypass and
+with the ramp at 0 V, and the transient starts clamped there on every node of
+the macro through ``.ic``. With bypass on, the deck's own operating point
+converged to a state with pg near 0.6 V and tens of mA in the mirror. A run
+whose operating point fails or has ``core_ok`` low fails the bench.
+
+The transients use gear integration and device bypass at a reltol of 1e-5,
+with trtol and xtrtol at 1000. At the default reltol a bypassed device may
+stay 1 mV off its terminals. In scratch runs of the macro with bypass at the
+default reltol (schematic, tt, trapezoidal, trtol=1), pg wandered between
+1.0084 and 1.0113 V against 1.0107 V at the operating point, and the frequency
+in blocks of 25 periods by -2.3 to +2.1 %, over a cycle of about 100 us and
+with or without a mode change. Without bypass the blocks stayed within 0.05 %
+of the mean from the first block after ``mode_q`` rose. This wander, not a
+settling error, explains the -5 LSB of the earlier run of this bench with
+bypass at the default reltol (build/me-mc, schematic). With the bench's
+settings a 100 us run in fast mode stayed within 0.08 % in blocks of 25
+periods and within 0.003 % between its halves. Both runs use the same
+settings, so the level that the settings give the frequency cancels. With
+xtrtol at 2000 the period spread by 10 % (standard deviation), so 1000 is kept.
 
 ===================  ==================================================================
 Figure               Definition
 ===================  ==================================================================
-count_first          first delivered word after the change (count_mode must be 1)
-count_steady         the next word
-first_err_lsb        count_first - count_steady, 1e6 if a word is missing, precise,
-                     zero, off its gate's edges by more than 1, or its gate opened early
-f_step_pct           mean frequency in the first fast gate against the next, in %
-settle_us            ``mode_q`` rising to the first fast gate opening
+count_first          word of the change run (``count_mode`` must be 1)
+count_steady         word of the steady run
+first_err_lsb        count_first - count_steady, 1e6 if a run fails, or if a word is
+                     missing, precise, zero or off its gate's edges by more than 1, its
+                     window is not 240 us, or its gate opened less than 8 cycles after
+                     ``mode_q`` rose
+f_step_pct           mean frequency in the change run's gate against the steady run's, in %
+f_start_pct          frequency over the first 25 periods of the change run's gate against
+                     the steady run's mean, in %
+settle_us            ``mode_q`` rising to the gate opening in the change run
 ===================  ==================================================================
 
 The row ``mode_change`` (project row, tt only) holds ``first_err_lsb`` within
 1 LSB, which is the quantisation of two counts of the same frequency.
 
-With the first-cut core, a run with ``bypass=1`` counted 646 and then 645
-(``f_step_pct`` of +0.29 %, which is bypass jitter). Without bypass, the
-frequency over blocks of 25 periods after the change stayed within 0.05 % of
-the later mean from the first block on (8 us after ``mode_q``), so the legs
-settle within the 8-cycle wait. With the resized core and no bypass the run did
-not finish within its 30 minutes, so the row has no figure yet.
+From ``signoff sim signoff/skotem.toml mode_change --corner tt --out
+build/h_mode_tt``, schematic:
+
+===================  ========
+Figure               tt
+===================  ========
+count_first          637
+count_steady         637
+first_err_lsb        0
+f_first_mhz          2.65433
+f_steady_mhz         2.65463
+f_step_pct           -0.011
+f_start_pct          -0.065
+settle_us            8.0
+===================  ========
+
+The change run's first 25 periods are within the spread of 25-period blocks in
+a steady run, so the legs settle within the controller's 8-cycle wait, and a
+change of mode costs no conversion time beyond it. The bench took 16.7 minutes of wall time with
+other runs on the machine, nearly all of it in the two transients.
 
 Not covered
 -----------
 
 The block has no layout yet, so every figure is from the schematic. No
 mismatch run of the oscillator has been made, so the random part of the
-comparator's offset drift is not known. Every figure above comes from the core
-of ``cells/ptat_core.spice`` before its resize. The new core changes I_U, p and
-the ramp capacitor, and the tables must be run again then.
+comparator's offset drift is not known. The thermal testbench's figures come
+from the resized core. The block testbench's results (osc_block) and the
+mode-change run still come from the first-cut core and were not run again.

@@ -22,12 +22,15 @@ def current(exponent, temperature, supply=1.8, supply_gain=0.0):
     return 1.4e-6 * ((temperature + 273.15) / 303.15) ** exponent * (1 + supply_gain * (supply - 1.8))
 
 
-def write_run(folder, exponent, supplies=(1.8,), delays=DELAYS, settling=1.0, supply_gain=0.0,
+def write_run(folder, exponent, supplies=(1.8,), delays=DELAYS, settling=None, scatter=None, supply_gain=0.0,
               checks=(0, 70), check_error=0.0, offsets=(1e-3, 2e-5)):
-    """Oscillator with C V_REF of 0.45 pC, its transients at settling times the dc current.
+    """Oscillator with C V_REF of 0.45 pC, its transients at the dc current times settling[(mode, temperature)].
 
+    scatter[(mode, temperature)] scales the written mean current alone, as a measurement error would.
     The first supply is the corner's, which gets the checks; 1.8 V gets 30 C alone unless it reads.
     """
+    settling = settling or {}
+    scatter = scatter or {}
     with open(os.path.join(folder, "thermal_dc.txt"), "w") as handle:
         handle.write(" ".join(thermal_post.DC_HEADER) + "\n")
         for supply in supplies:
@@ -49,10 +52,11 @@ def write_run(folder, exponent, supplies=(1.8,), delays=DELAYS, settling=1.0, su
             runs.append((1.8, 30))
         for supply, t in runs:
             for mode in ("fast", "precise"):
-                ramp = LEGS[mode] / 8 * current(exponent, t, supply, supply_gain) * settling
+                ramp = LEGS[mode] / 8 * current(exponent, t, supply, supply_gain) * settling.get((mode, t), 1.0)
                 delay = delays[mode] * (1 + check_error if t in checks else 1)
                 frequency = 1 / (CHARGE / ramp + delay)
-                handle.write(f"{supply:g} {mode} {t} {frequency:e} {ramp:e} {delay:e}\n")
+                reported = ramp * scatter.get((mode, t), 1.0)
+                handle.write(f"{supply:g} {mode} {t} {frequency:e} {reported:e} {delay:e}\n")
 
 
 def run_post(folder, *extra):
@@ -94,13 +98,59 @@ class ThermalPost(unittest.TestCase):
             self.assertLess(errors[0], -2.5)
             self.assertAlmostEqual(figures(steeper.stdout, "p")[0], 1.6, delta=0.01)
 
-    def test_unsettled_transient_current_cancels(self):
+    def test_scatter_of_the_mean_current_stays_out_of_the_reading(self):
         with tempfile.TemporaryDirectory() as folder:
             curve = make_curve(folder)
-            write_run(folder, 1.5, settling=1.7)
+            factors = {("fast", -20): 1.009, ("precise", 0): 0.991, ("fast", 70): 0.995, ("precise", 105): 1.006}
+            write_run(folder, 1.5, scatter=factors)
             result = run_post(folder, "--curve", curve)
             self.assertEqual(result.returncode, 0, result.stderr)
             self.assertLess(max(abs(e) for e in figures(result.stdout, "err_c")), 1e-3)
+            self.assertLess(max(abs(e) for e in figures(result.stdout, "fit_err_c")), 1e-3)
+
+    def test_transient_off_the_dc_current_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            curve = make_curve(folder)
+            cases = {"operating point at 0 C": {("fast", 0): 1.686, ("precise", 0): 1.587},
+                     "fast only, high": {("fast", 105): 1.011},
+                     "fast only, low": {("fast", -20): 0.989},
+                     "fast at half": {("fast", 30): 0.5},
+                     "precise at the fast current": {("precise", 70): 2.0},
+                     "precise only, low": {("precise", -20): 0.989}}
+            for case, settling in cases.items():
+                write_run(folder, 1.5, settling=settling)
+                result = run_post(folder, "--curve", curve)
+                self.assertNotEqual(result.returncode, 0, case)
+                mode, temperature = next(iter(settling))
+                self.assertIn(f"{mode} ramp current at 1.8 V and {temperature:g} C", result.stderr, case)
+                written = os.path.join(folder, "refused.csv")
+                self.assertNotEqual(run_post(folder, "--write-cal", written).returncode, 0, case)
+                self.assertFalse(os.path.exists(written), case)
+
+    def test_recorded_unsettled_start_fails_at_0_c(self):
+        dc = thermal_post.read_dc(os.path.join(CASES, "unsettled_dc.txt"))
+        oscillator = thermal_post.read_oscillator(os.path.join(CASES, "unsettled_osc.txt"))
+        with self.assertRaisesRegex(ValueError, r"fast ramp current at 1.8 V and 0 C is 1.68"):
+            thermal_post.check_ramp_currents(dc, oscillator)
+        settled = {key: value for key, value in oscillator.items() if key[2] != 0}
+        self.assertEqual(len(settled), 2)
+        thermal_post.check_ramp_currents(dc, settled)
+
+    def test_two_sweeps_out_from_30_c_share_their_first_point(self):
+        dc = thermal_post.read_dc(os.path.join(CASES, "two_sweeps_dc.txt"))
+        temperatures, currents = dc[1.8]
+        self.assertEqual(temperatures, [float(t) for t in range(-20, 110, 5)])
+        self.assertEqual(temperatures.count(30.0), 1)
+        self.assertAlmostEqual(currents[temperatures.index(30.0)], 9.394e-07 * (1 + 1e-4 / 2), delta=1e-13)
+        with self.assertRaisesRegex(ValueError, "dc points at 30 C and 1.8 V disagree"):
+            thermal_post.read_dc(os.path.join(CASES, "two_sweeps_disagree_dc.txt"))
+
+    def test_transient_without_its_dc_point_fails(self):
+        dc = {1.8: ([-20.0, 30.0, 105.0], [1e-6, 1.2e-6, 1.5e-6])}
+        with self.assertRaisesRegex(ValueError, "no dc point at 0 C"):
+            thermal_post.check_ramp_currents(dc, {(1.8, "fast", 0.0): (2e6, 1.1e-6, 8e-9)})
+        with self.assertRaisesRegex(ValueError, "no dc sweep at 1.62 V"):
+            thermal_post.check_ramp_currents(dc, {(1.62, "fast", 30.0): (2e6, 1.2e-6, 8e-9)})
 
     def test_overhead_is_each_mode_own(self):
         with tempfile.TemporaryDirectory() as folder:
