@@ -28,7 +28,7 @@ OSC_HEADER = ["supply", "mode", "temp", "f_hz", "i_a", "t_o_s"]
 
 # each mode's ramp current as a share of the dc sweep's fast-mode current
 SHARES = {"fast": 1.0, "precise": 0.5}
-SHARE_TOLERANCE = 0.01
+SHARE_TOLERANCE = 0.02
 
 
 def same(a, b):
@@ -126,9 +126,9 @@ def check_ramp_currents(dc, oscillator):
     """Fails a transient whose mean ramp current is not the dc sweep's at its supply and temperature.
 
     A transient that started from a wrong or unsettled operating point runs at another current, and
-    its frequency then stands for another temperature. The mean current itself is good to about 0.3 %,
-    so the tolerance of 1 % catches such a start (1.5 to 1.7 times the current were seen), and smaller
-    departures show in the checks against the model.
+    its frequency then stands for another temperature. The mean current itself strayed by up to 0.8 %
+    (ff_hot, 105 C, fast mode), so the tolerance of 2 % is there to catch such a start (1.5 to 1.7
+    times the current were seen), and smaller departures show in the checks against the model.
     """
     for (supply, mode, temperature), (_, current, _) in sorted(oscillator.items()):
         if supply not in dc:

@@ -241,11 +241,12 @@ referred to it. K and ``t_o`` are joined over -20, 30 and 105 C by a
 quadratic in each mode and evaluated at the DC current on the 5 C grid. The
 transient's own mean current serves only to show that the transient ran at the
 DC sweep's operating point: in fast mode it must equal the DC current and in
-precise mode half of it, each within 1 %, or the post-script stops with an
+precise mode half of it, each within 2 %, or the post-script stops with an
 error and the bench gives no figure. The mean current includes a spike at every
-reset. In the runs below it came within 0.04 % of the DC current at tt and
-ss_cold but only within 0.61 % at ff_hot, while the frequencies there agreed
-with the DC current, so it cannot serve as the charging current itself. Smaller
+reset. In the runs below it came within 0.03 % of the DC current at tt and
+ss_cold but only within 0.82 % at ff_hot (1.98 V, 105 C, fast mode), where the
+step also moves the frequency (see Accuracy at the corners), so it cannot serve
+as the charging current itself. Smaller
 departures of a transient from its operating point show in ``fit_err_c``.
 
 Every transient starts from a freshly loaded circuit (``reset``), so that its
@@ -277,22 +278,17 @@ powered only for three operating points at -20, 30 and 105 C at the corner's
 supply. In the DC sweeps it forced gmin or source stepping at every point, and
 in a transient the loop would ring.
 
-With the resized core the deck took 10.4 minutes at tt and 14.7 at ss_cold
-on one core of a machine shared with other runs. ff_hot, with three supplies,
-took 17.4 minutes with four periods a transient, the version before the last.
+With the resized core the deck took 9.6 minutes at tt, 9.7 at ss_cold and
+12.4 at ff_hot (three supplies) on one core of a machine shared with other runs.
 
 Overhead and offset
 -------------------
 
 From ``signoff sim signoff/skotem.toml thermal --corner CORNER``, schematic,
-with the resized core (p of 0.71 to 0.74), gear integration and a 2 ns maximum
-step. The tt and ss_cold rows come from the deck as committed, the ff_hot rows
-from the version before it, which measured four periods a transient instead of
-three and ran with an earlier start-up cell. The drift is that of ``f t_o``
-from 30 C at the same supply, and the offset is the comparator's at the
-corner's supply. The last column is the reading error that the drift causes
-against the typical curve, -(drift - drift at tt) x T / p, with the corner's
-own p.
+with the resized core (p of 0.71 to 0.74). The drift is that of ``f t_o`` from
+30 C at the same supply, and the offset is the comparator's at the corner's
+supply. The last column is the reading error that the drift causes against the
+typical curve, -(drift - drift at tt) x T / p, with the corner's own p.
 
 =====================  =======  =======  ========  =========  =========  ===========  =========
 Point                  Mode     f (MHz)  t_o (ns)  f t_o (%)  drift (%)  offset (mV)  error (C)
@@ -309,55 +305,59 @@ ss_cold, 105 C         fast     2.6905   10.95     2.947      +0.775     0.36   
 ss_cold, -20 C         precise  1.0446   7.82      0.816      -0.156                  -0.31
 ss_cold, 30 C          precise  1.1736   8.29      0.973      0
 ss_cold, 105 C         precise  1.3670   9.45      1.292      +0.319                  +0.45
-ff_hot, -20 C          fast     2.6776   7.22      1.934      -0.507     5.84         +0.25
-ff_hot, 30 C           fast     3.0158   8.09      2.441      0          6.86
-ff_hot, 105 C          fast     3.5277   8.83      3.114      +0.673     8.41         +0.64
+ff_hot, -20 C          fast     2.6779   7.22      1.933      -0.509     5.84         +0.26
+ff_hot, 30 C           fast     3.0159   8.10      2.442      0          6.86
+ff_hot, 105 C          fast     3.5298   8.67      3.061      +0.620     8.41         +0.92
 ff_hot, -20 C          precise  1.3476   9.52      1.283      -0.329                  +0.29
 ff_hot, 30 C           precise  1.5201   10.61     1.612      0
-ff_hot, 105 C          precise  1.7816   11.31     2.016      +0.403                  +0.01
-ff_hot, 1.62 V, -20 C  fast     2.6767   6.45      1.726      -0.547                  +0.39
-ff_hot, 1.62 V, 30 C   fast     3.0142   7.54      2.272      0
-ff_hot, 1.62 V, 105 C  fast     3.5088   9.55      3.351      +1.079                  -1.43
-ff_hot, 1.62 V, -20 C  precise  1.3502   6.42      0.867      -0.319                  +0.26
-ff_hot, 1.62 V, 30 C   precise  1.5226   7.79      1.186      0
-ff_hot, 1.62 V, 105 C  precise  1.7828   9.41      1.677      +0.491                  -0.44
+ff_hot, 105 C          precise  1.7822   11.13     1.984      +0.372                  +0.17
+ff_hot, 1.62 V, -20 C  fast     2.6769   6.44      1.725      -0.548                  +0.39
+ff_hot, 1.62 V, 30 C   fast     3.0143   7.54      2.273      0
+ff_hot, 1.62 V, 105 C  fast     3.5088   9.56      3.353      +1.081                  -1.44
+ff_hot, 1.62 V, -20 C  precise  1.3502   6.41      0.866      -0.319                  +0.26
+ff_hot, 1.62 V, 30 C   precise  1.5227   7.78      1.185      0
+ff_hot, 1.62 V, 105 C  precise  1.7829   9.42      1.679      +0.494                  -0.46
 =====================  =======  =======  ========  =========  =========  ===========  =========
 
 At the corner's supply the drift of ``f t_o`` against typical costs at most
-0.45 C at ss_cold and 0.64 C at ff_hot, inside the budget of 1 C. Read at
-1.62 V, ff_hot costs 1.43 C in fast mode at 105 C, because ``t_o`` rises more
-with temperature at the low supply (9.55 ns at 105 C against 8.83 ns at
+0.45 C at ss_cold and 0.92 C at ff_hot, inside the budget of 1 C. Read at
+1.62 V, ff_hot costs 1.44 C in fast mode at 105 C, because ``t_o`` rises more
+with temperature at the low supply (9.56 ns at 105 C against 8.67 ns at
 1.98 V). The offset moves by 1.0 to 1.6 mV from 30 to 105 C at tt and ff_hot
 and by 0.6 mV at ss_cold. It acts through the slope, so it is already part of
-each mode's ``t_o``.
+each mode's ``t_o``. The ff_hot figures at 1.98 V carry the integration error
+described under Accuracy at the corners.
 
 Accuracy at the corners
 -----------------------
 
 The curve in ``cal/thermal_tt.csv`` comes from the tt run below. Every figure
 is from the schematic and ``signoff sim signoff/skotem.toml thermal --corner
-CORNER``, with ``err_c`` read through that curve. ff_hot is the run of the
-previous deck version (see above).
+CORNER``, with ``err_c`` read through that curve.
 
 =========================  ==========  ==========  ==========  ==============
 Figure                     tt          ss_cold     ff_hot      ff_hot, 1.62 V
 =========================  ==========  ==========  ==========  ==============
-iu_ratio_105               1.1739      1.1701      1.1780      1.1780
-p                          0.7253      0.7106      0.7411      0.7411
-slope_fast_khz_per_c       5.459       4.656       6.459       6.238
-slope_precise_khz_per_c    2.822       2.430       3.300       3.283
-err_c, fast (C)            0           -2.75/-0.28 -0.95/+2.05 -1.09/-0.02
-err_c, precise (C)         0           -1.65/+0.33 -1.28/+1.05 -0.52/+1.36
-err_c, checks (C)          -0.04/0.18  -2.00/0.07  -0.92/1.74
-fit_err_c (C)              -0.04/0.18  -0.09/0.26  0.03/0.63
+iu_ratio_105               1.1739      1.1701      1.1781      1.1781
+p                          0.7253      0.7107      0.7414      0.7414
+slope_fast_khz_per_c       5.459       4.656       6.479       6.235
+slope_precise_khz_per_c    2.822       2.430       3.306       3.282
+err_c, fast (C)            0           -2.75/-0.28 -0.91/+2.31 -1.06/+0.01
+err_c, precise (C)         0           -1.65/+0.33 -1.27/+1.19 -0.51/+1.38
+err_c, checks (C)          -0.04/0.18  -2.00/0.07  -0.91/2.02
+fit_err_c (C)              -0.04/0.18  -0.09/0.26  0.01/0.64
 =========================  ==========  ==========  ==========  ==============
 
 The accuracy row is met at every corner, with 0.25 C of margin at ss_cold in
 fast mode. The model fit (``osc_model_fit``) is met at tt and ss_cold and missed
-at ff_hot, where ``t_o`` at 70 C lies 0.24 ns (fast) and 0.82 ns (precise)
-under the quadratic through -20, 30 and 105 C, while K lies within 0.03 % of
-its own. Whether that bend is the circuit's or the integration's has not been
-settled.
+at ff_hot in fast mode at 70 C (0.64 C). That is the integration, not the
+circuit: at ff_hot, 1.98 V and 70 C the gear method with a 1 ns step and the
+trapezoidal rule with 0.5 ns agree within 0.013 % in fast mode, while the
+deck's 2 ns step reads 0.19 % higher (``t_o`` of 8.18 ns against 8.77 ns), and
+in precise mode 2 ns reads 0.11 % above 1 ns (scratch runs of the deck's
+circuit, schematic). The reset pulse is shortest there (2.4 ns), close to the
+step. A 1 ns step would lengthen the ff_hot run, by estimate past 15 minutes,
+and the deck has not been run with it.
 
 The error splits into three terms, found by replacing the corner's parts of the
 reading with typical ones one at a time: the shape of the DC current I(T)/I(30)
@@ -373,16 +373,16 @@ ss_cold, 30 C          fast     0             -0.01          -1.13       -1.14
 ss_cold, 105 C         fast     -1.35         -0.01          -1.23       -2.58
 ss_cold, -20 C         precise  +1.02         -0.01          -0.67       +0.34
 ss_cold, 105 C         precise  -1.33         -0.01          -0.19       -1.53
-ff_hot, -20 C          fast     -1.10         +0.01          +0.15       -0.95
-ff_hot, 105 C          fast     +1.45         +0.01          +0.60       +2.05
-ff_hot, -20 C          precise  -1.10         +0.01          -0.18       -1.28
-ff_hot, 105 C          precise  +1.44         +0.01          -0.39       +1.05
-ff_hot, 1.62 V, 105 C  fast     +1.46         -0.01          -1.70       -0.26
+ff_hot, -20 C          fast     -1.08         -0.02          +0.18       -0.91
+ff_hot, 105 C          fast     +1.48         -0.02          +0.85       +2.31
+ff_hot, -20 C          precise  -1.08         -0.02          -0.18       -1.27
+ff_hot, 105 C          precise  +1.46         -0.02          -0.25       +1.19
+ff_hot, 1.62 V, 105 C  fast     +1.48         -0.03          -1.70       -0.25
 =====================  =======  ============  =============  ==========  =====
 
-The shape term reaches 1.35 C at ss_cold and 1.46 C at ff_hot, with opposite
+The shape term reaches 1.35 C at ss_cold and 1.48 C at ff_hot, with opposite
 signs, because p moves from 0.711 to 0.741 across process. It is inside its
-budget of 1.5 C. The DC current's own supply step is about 0.01 C. The
+budget of 1.5 C. The DC current's own supply step is at most 0.03 C. The
 oscillator term at ss_cold is mostly a level: the comparator is 0.75 ns faster
 at 1.8 V than at 1.62 V at 30 C (``t_o`` of 8.61 ns against 9.36 ns in fast
 mode), which moves the stored count 0.25 % and every reading by about -1.1 C.

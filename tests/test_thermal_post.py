@@ -101,7 +101,7 @@ class ThermalPost(unittest.TestCase):
     def test_scatter_of_the_mean_current_stays_out_of_the_reading(self):
         with tempfile.TemporaryDirectory() as folder:
             curve = make_curve(folder)
-            factors = {("fast", -20): 1.009, ("precise", 0): 0.991, ("fast", 70): 0.995, ("precise", 105): 1.006}
+            factors = {("fast", -20): 1.019, ("precise", 0): 0.981, ("fast", 70): 0.99, ("precise", 105): 1.012}
             write_run(folder, 1.5, scatter=factors)
             result = run_post(folder, "--curve", curve)
             self.assertEqual(result.returncode, 0, result.stderr)
@@ -112,11 +112,11 @@ class ThermalPost(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             curve = make_curve(folder)
             cases = {"operating point at 0 C": {("fast", 0): 1.686, ("precise", 0): 1.587},
-                     "fast only, high": {("fast", 105): 1.011},
-                     "fast only, low": {("fast", -20): 0.989},
+                     "fast only, high": {("fast", 105): 1.021},
+                     "fast only, low": {("fast", -20): 0.979},
                      "fast at half": {("fast", 30): 0.5},
                      "precise at the fast current": {("precise", 70): 2.0},
-                     "precise only, low": {("precise", -20): 0.989}}
+                     "precise only, low": {("precise", -20): 0.979}}
             for case, settling in cases.items():
                 write_run(folder, 1.5, settling=settling)
                 result = run_post(folder, "--curve", curve)
