@@ -28,11 +28,13 @@ Row                            ss_hot    ff_cold   ff_hot_low tt_cap_high tt_cap
 Line sensitivity (%/V)         0.0110    0.0093    0.0093     0.0100      0.0100
 RGC phase margin, least (deg)  66.4      61.0      61.9       66.1        61.5
 Start-up on a ramp, worst (us) 73.2      118.9     107.6      106.8       107.3
-Start-up at steady supply (us) 83.6      117.2     70.9       110.7       TT_LOW_HOLD
-Settling after core_ok (us)    41.9      55.2      40.8       36.4        TT_LOW_SETTLE
+Start-up at steady supply (us) 83.6      117.2     70.9       110.7       107.0
+Settling after core_ok (us)    41.9      55.2      40.8       36.4        33.8
 ============================== ========= ========= ========== =========== ==========
 
 The first run at ff_hot_low with a 10 us ramp read 1e6: core_ok was high for 8.5 us at 18 % of the
 current, because the forcing-pair test's output reached only 0.46 V there and its pull-down on okpre
 lost. Each test output now drives an inverter before it pulls okpre down, and that case and every other
-crossing meet the start-up rows. The thermal bench's crossings are listed below.
+crossing meet the start-up rows. The thermal bench has not been run at the crossings with the re-sized
+core, and that case stays in signoff/pending. The first-cut core missed accuracy at ss_hot (4.20 C),
+ff_cold (-3.58 C) and ff_hot_low (-4.19 C).

@@ -121,7 +121,7 @@ built yet.
      - blocks accuracy
      - SC1 in the W = 40 um, L = 10 um bin for a nearly PTAT V_X, SC2 of W = 5 um, L = 1 um units in
        series strings, p of about 0.73.
-     - thermal at every corner. Open (accuracy in pending).
+     - thermal at every corner: error within 3 C at tt, ss_cold and ff_hot with p of 0.711 to 0.741.
    * - R13
      - core_ok from the voltage of b reads high at 0.73 V of supply and through a dip that leaves 9 %
        of the current, and the injector never acts.
@@ -140,12 +140,13 @@ built yet.
      - The thermal bench prints one t_o for both modes, and osc_block is not a sign-off bench.
      - risks accuracy
      - t_o measured in each mode; osc_block biased from the macro's own mirror leg.
-     - Open.
+     - thermal prints t_o per mode at every corner; osc_block in signoff/skotem.toml at every corner.
    * - R16
      - Between -20, 30 and 105 C the accuracy comes from an interpolated overhead that no run checks.
      - risks accuracy
      - Oscillator transients at intermediate temperatures in both modes, read through the curve.
-     - Open.
+     - thermal transients at 0 and 70 C in both modes, row osc_model_fit. Met at tt and ss_cold,
+       0.64 C at ff_hot against 0.5 C (pending).
    * - R17
      - The offset rule counted vth0 alone and left out voff and the PMOS legs.
      - blocks mismatch rows
@@ -161,7 +162,7 @@ built yet.
      - Precise mode at ss, 1.62 V, -20 C falls under the controller's 0.5 MHz floor once p is lower.
      - blocks precise mode at ss_cold
      - Ramp current and capacitor set for at least 0.65 MHz there.
-     - Open, with R11.
+     - osc_block row osc_precise_mhz (0.65 MHz) at every corner.
    * - R20
      - core_ok from a copy of I_U against a sink cannot see a dip, and a window opens while the core is
        3 % high.

@@ -420,16 +420,17 @@ the trapezoidal rule at 2 ns. The thermal testbench therefore integrates with
 gear at 2 ns. These comparisons are scratch runs of the thermal testbench's
 circuit (schematic). At p = 0.7, 0.1 % is 0.4 C.
 
-The whole-circuit benches (top, top_tt, power, mode_change) keep a 10 ns
-step and set ``bypass=1`` for speed, which lets ngspice skip devices whose
+The whole-circuit benches top, top_tt and power keep a 10 ns step and set
+``bypass=1`` at the default tolerance for speed, which lets ngspice skip devices whose
 terminal voltages have not moved. It raises the oscillator frequency and adds
 period-to-period jitter. At tt the three top_tt counts were 452, 645 and 885
 with bypass against 448, 639 and 877 without it (0.9 %), and the calibrated
 readings moved by less than 0.06 C, because they are ratios to the 30 C count.
 top at ss_cold counted 368 edges with bypass against 361 without it (1.9 %).
-Bypass also moved the frequency by up to 0.7 % from one block of 25 periods
-to the next in a whole-circuit run at tt, against 0.05 % without it, so the
-mode-change bench runs without it.
+These counts are from the first-cut core. Bypass also moved the frequency by
+up to 0.7 % from one block of 25 periods to the next in a whole-circuit run at
+tt, against 0.05 % without it, and by up to 2 % on the re-sized core, so the
+mode-change bench sets its own tighter bypass tolerance (see below).
 
 Mode change
 -----------
