@@ -20,12 +20,12 @@ and maps the ratio through one fixed curve per mode (cal/thermal_tt.csv).
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), read from the run folders of a
-`.ci/run` on a clean clone of commit 781ecca, which had not ended when this table was written (the
-mode-change run and top at ff_hot were still running). That run is not a passing CI run: top_tt
-returned the fault code at -20 and 105 C, because the whole-circuit operating point with device bypass
-lands on a false state (pg at 0.595 V) there, and that row is not in signoff/pending. Other rows that
-are not met are listed in signoff/pending.
+All figures are from the schematic (no block is drawn yet), from the report and run folders of a
+`.ci/run` on a clean clone of commit 781ecca (3231 s, SIGNOFF FAIL). That run is not a passing run.
+Outside signoff/pending it failed function_tt (top_tt returned the fault code at -20 and 105 C, where
+the whole-circuit operating point with device bypass lands on a false state with pg at 0.595 V), power
+(its t_stop measure found nothing) and osc_block at ff_hot (its t_cmp measure found nothing). The
+planted fault was caught. Rows that are not met are listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
@@ -38,13 +38,13 @@ are not met are listed in signoff/pending.
 | Least local slope, fast / precise (kHz/C) | >= 4 / >= 2 | 5.46 / 2.82 | 4.66 / 2.43 | 6.24 / 3.28 | signoff run, thermal |
 | Error after calibration (C) | +-3 | -0.04 to 0.17 | -2.75 to 0.33 | -1.27 to 2.31 | signoff run, thermal |
 | Oscillator transients against the model (C) | +-0.5 | 0.18 | 0.26 | 0.64, unmet | signoff run, thermal |
-| Precise-mode frequency (MHz) | >= 0.65 | 1.335 | 1.045 | 1.783 | signoff run, osc_block |
+| Precise-mode frequency (MHz) | >= 0.65 | 1.335 | 1.045 | no value (t_cmp) | signoff run, osc_block |
 | Mismatch, 3 sigma at -20 / 105 C (C) | +-4 | 2.58 / 2.37 | | | signoff run, mismatch, 30 samples |
 | Start-up on a 1 us ramp, 30 mismatch samples (us) | <= 200 | 96.7 to 116.7 | | | signoff run, startup |
-| Power, fast mode, logic included (uW) | <= 60 | 16.4 | | | signoff run, power |
-| Count against osc_clk edges (LSB) | <= 1.5 | 0 (645 counts) | 1 (517) | not read | signoff run, top |
+| Power, fast mode, logic included (uW) | <= 60 | 16.4 printed, row not read (t_stop) | | | signoff run, power |
+| Count against osc_clk edges (LSB) | <= 1.5 | 0 (645 counts) | 1 (517) | met (0 to 1) | signoff run, top |
 | Reading at -20 / 105 C, whole circuit (C) | +-4 | count 0 (fault code) at -20 and 105 C, unmet | | | signoff run, top_tt |
-| First fast count after a mode change (LSB) | +-1 | not read | | | signoff run, mode_change |
+| First fast count after a mode change (LSB) | +-1 | 0 (637 counts) | | | signoff run, mode_change |
 
 The PTAT core holds 687 MOS units and 25,400 um2 of gate. Blank cells were not run for this table. The model, logic bench and flow rows are not built yet.
 
@@ -60,8 +60,8 @@ Pass the tests (unit tests, directed RTL tests, then `signoff run` on every conf
 
 `make test` is the same test command without the tool checks and installs of `.ci/run`.
 
-CI last passed on 7d866a0 (1546 s on 8 cores, SIGNOFF OPEN). The run of 781ecca had gone past 50
-minutes with the mode-change run still going, so CI is over its 30-minute aim with the re-sized core:
+CI last passed on 7d866a0 (1546 s on 8 cores, SIGNOFF OPEN). The run of 781ecca took 3231 s, so CI
+is over its 30-minute aim with the re-sized core:
 the mismatch bench (about 3 CPU-minutes a sample), the 30 start-up transients of mismatch samples and
 the two mode-change transients add to the power bench's 25 minutes.
 
