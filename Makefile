@@ -33,7 +33,7 @@ test: build
 
 # each block's shortest bench at the crossing corners, outside CI (make -j3 crossings)
 CROSSING_CORNERS := ss_hot ff_cold ff_hot_low tt_cap_high tt_cap_low
-CROSSING_BENCHES := linesens rgc_loop startup startup_hold thermal
+CROSSING_BENCHES := linesens rgc_loop startup startup_hold osc_block thermal
 CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)-$(corner).log))
 
 crossings: build $(CROSSING_RUNS)

@@ -24,17 +24,24 @@ def read_curve(path):
     return curve
 
 
-def read_pairs(handle, path):
-    """Two numbers a line, blank lines skipped, anything else refused."""
-    pairs = []
-    for line in handle:
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise ValueError(f"{path}: bad line {line!r}")
-        pairs.append((float(fields[0]), float(fields[1])))
-    return pairs
+def read_table(path, header, width):
+    """Fields of each line of a whitespace table under the given header line.
+
+    Blank lines are skipped; a wrong header or a line of another width is refused.
+    """
+    rows = []
+    with open(path) as handle:
+        found = handle.readline().split()
+        if found != header:
+            raise ValueError(f"{path}: bad header {found}")
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != width:
+                raise ValueError(f"{path}: bad line {line!r}")
+            rows.append(fields)
+    return rows
 
 
 def write_curve(path, temperatures, columns, note):

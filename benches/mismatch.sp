@@ -27,43 +27,23 @@ save i(viout) v(vdd) v(core_ok) v(xstart.psense) v(xstart.nsense) v(xstart.kick)
 + @m.xstart.xmi1.msky130_fd_pr__nfet_01v8[id] @m.xstart.xmi3.msky130_fd_pr__nfet_01v8[id]
 + @m.xcore.xmn7.msky130_fd_pr__nfet_01v8_lvt[id]
 
+* the figures of a plot: injector current as a share of I_U (MN7 carries I_U), and the largest distance
+* of a start-up sense node or core_ok from the rail that the running core must give it
+define larger(p, q) (p + (q - p) * (q gt p))
+define inj_share(i1, i3, unit) 100 * (abs(i1) + abs(i3)) / unit
+define rail_off(supply, ps, ns, kick, d2, xy, ok) larger(larger(larger(larger(larger(supply - ps, ns), kick), d2), xy), supply - ok)
+
 * two sweeps out from 30 C, where the .nodeset holds, each point starting from its neighbour
 * A sweep that started at -20 C read 481 C of error there in one of 30 samples.
-dc temp 30 -20 -5
-let current = i(viout)
-let inject = 100 * (abs(@m.xstart.xmi1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xstart.xmi3.msky130_fd_pr__nfet_01v8[id])) / @m.xcore.xmn7.msky130_fd_pr__nfet_01v8_lvt[id]
-let psense = v(vdd) - v(xstart.psense)
-let ok = v(vdd) - v(core_ok)
-let sense = v(xstart.nsense)
-let index = 0
-while index < length(sense)
-  let pick = vector(6)
-  let pick[0] = psense[index]
-  let pick[1] = v(xstart.nsense)[index]
-  let pick[2] = v(xstart.kick)[index]
-  let pick[3] = v(xstart.d2_low)[index]
-  let pick[4] = v(xstart.xy_off)[index]
-  let pick[5] = ok[index]
-  let sense[index] = maximum(pick)
-  let index = index + 1
-end
-dc temp 30 105 5
-let current = i(viout)
-let inject = 100 * (abs(@m.xstart.xmi1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xstart.xmi3.msky130_fd_pr__nfet_01v8[id])) / @m.xcore.xmn7.msky130_fd_pr__nfet_01v8_lvt[id]
-let psense = v(vdd) - v(xstart.psense)
-let ok = v(vdd) - v(core_ok)
-let sense = v(xstart.nsense)
-let index = 0
-while index < length(sense)
-  let pick = vector(6)
-  let pick[0] = psense[index]
-  let pick[1] = v(xstart.nsense)[index]
-  let pick[2] = v(xstart.kick)[index]
-  let pick[3] = v(xstart.d2_low)[index]
-  let pick[4] = v(xstart.xy_off)[index]
-  let pick[5] = ok[index]
-  let sense[index] = maximum(pick)
-  let index = index + 1
+foreach stop -20 105
+  set step = 5
+  if $stop < 30
+    set step = -5
+  end
+  dc temp 30 $stop $step
+  let current = i(viout)
+  let inject = inj_share(@m.xstart.xmi1.msky130_fd_pr__nfet_01v8[id], @m.xstart.xmi3.msky130_fd_pr__nfet_01v8[id], @m.xcore.xmn7.msky130_fd_pr__nfet_01v8_lvt[id])
+  let sense = rail_off(v(vdd), v(xstart.psense), v(xstart.nsense), v(xstart.kick), v(xstart.d2_low), v(xstart.xy_off), v(core_ok))
 end
 if length(dc1.current) <> 11 | length(current) <> 16
   echo "error: a temperature sweep stopped early"
@@ -102,18 +82,8 @@ foreach point 0 1 2 10 23 24 25
     tran 1u 300u 0 1u
     let last = length(time) - 1
     let settled = i(viout)[last]
-    let inject = 100 * (abs(@m.xstart.xmi1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xstart.xmi3.msky130_fd_pr__nfet_01v8[id])) / @m.xcore.xmn7.msky130_fd_pr__nfet_01v8_lvt[id]
-    let settled_inject = inject[last]
-    let psense = v(vdd) - v(xstart.psense)
-    let ok = v(vdd) - v(core_ok)
-    let pick = vector(6)
-    let pick[0] = psense[last]
-    let pick[1] = v(xstart.nsense)[last]
-    let pick[2] = v(xstart.kick)[last]
-    let pick[3] = v(xstart.d2_low)[last]
-    let pick[4] = v(xstart.xy_off)[last]
-    let pick[5] = ok[last]
-    let settled_sense = maximum(pick)
+    let settled_inject = inj_share(@m.xstart.xmi1.msky130_fd_pr__nfet_01v8[id], @m.xstart.xmi3.msky130_fd_pr__nfet_01v8[id], @m.xcore.xmn7.msky130_fd_pr__nfet_01v8_lvt[id])[last]
+    let settled_sense = rail_off(v(vdd), v(xstart.psense), v(xstart.nsense), v(xstart.kick), v(xstart.d2_low), v(xstart.xy_off), v(core_ok))[last]
     set settled_value = "$&settled"
     set inject_value = "$&settled_inject"
     set sense_value = "$&settled_sense"
@@ -156,8 +126,7 @@ let error_105 = (ratio_105 - typical_105) / typical_slope_105
 echo "err_m20_c = $&error_m20"
 echo "err_105_c = $&error_105"
 
-* start-up at rest at -20, 30 and 105 C: injector current as a share of I_U (MN7 carries I_U), and
-* the distance of each sense node and core_ok from the rail that the running core must give it
+* start-up at rest at -20, 30 and 105 C
 foreach point 0 10 25
   let inj_pct = injection[$point]
   let sense_off_v = distance[$point]

@@ -20,34 +20,16 @@ for case in change steady; do
   } > "$run/$case.sp"
 done
 
-# operating points without bypass, ramp at 0
-# Each transient starts clamped on the macro's nodes at this point, because its own operating point
-# with bypass on converged to a state with pg near 0.6 V and tens of mA in the mirror.
+# operating points without bypass, ramp at 0, side by side
+. benches/whole_op.sh
 failed=0
+pids=""
 for case in change steady; do
-  {
-    sed -e "/^\.include .*$case\.ic$/d" -e '/^\.control/,$d' "$run/$case.sp"
-    printf '%s\n' ".control" "set num_threads=1" "option bypass=0 reltol=1e-3 trtol=7" "tran 1p 2p" \
-      "let core_ok_v = v(core_ok)[0]" "print core_ok_v" "set filetype=ascii" "write ${case}_op.raw" ".endc" ".end"
-  } > "$run/${case}_op.sp"
-  (cd "$run" && ngspice -b "${case}_op.sp" > "${case}_op.log" 2>&1) &
+  whole_op $case '^v\\((xana\\..*|osc_clk|core_ok)\\)$' &
+  pids="$pids $!"
 done
-wait
-for case in change steady; do
-  awk '/^Variables:/ {names = 1; next}
-       /^Values:/ {names = 0; values = 1; next}
-       names {name[$1] = $2; type[$1] = $3; count++}
-       values && NF == 2 {if ($1 > 0) exit; position = 0; value[0] = $2; next}
-       values {position++; value[position] = $1}
-       END {for (i = 0; i < count; i++)
-              if (type[i] == "voltage" && name[i] ~ /^v\((xana\..*|osc_clk|core_ok)\)$/ && name[i] !~ /#/)
-                printf ".ic %s=%s\n", name[i], value[i]}' "$run/${case}_op.raw" > "$run/$case.ic" 2>/dev/null
-  ok=$(sed -n 's/^core_ok_v = \([0-9.e+-]*\)$/\1/p' "$run/${case}_op.log")
-  if [ ! -s "$run/$case.ic" ] || [ -z "$ok" ] \
-     || ! awk -v ok="$ok" -v vdd="${SIGNOFF_VDD:-1.8}" 'BEGIN {exit !(ok > 0.9 * vdd)}'; then
-    echo "operating point of the $case run failed or has core_ok low, see $run/${case}_op.log" >&2
-    failed=1
-  fi
+for pid in $pids; do
+  wait $pid || failed=1
 done
 
 # transients

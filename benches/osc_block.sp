@@ -111,11 +111,13 @@ foreach index 1 2 3
   let t_o = period - top_level / slope
 
   * one cycle in detail, the fourth
+  * The delay runs from the ramp's crossing to the switch gate, not to the comparator's output: at
+  * ff_hot in precise mode cmp set the reset latch and fell back with the ramp before it reached half
+  * the supply.
   let t_open = 0
   let t_cross = 0
   meas tran t_open when v(xosc.xrst.gate)=half fall=4 td=$&t_first
   meas tran t_cross when v(ramp)=top_level rise=1 td=$&t_open
-  meas tran t_cmp when v(xosc.cmp)=half rise=1 td=$&t_cross
   meas tran t_gate_rise when v(xosc.xrst.gate)=half rise=1 td=$&t_cross
   meas tran t_gate_fall when v(xosc.xrst.gate)=half fall=1 td=$&t_gate_rise
   meas tran t_tau_start when v(ramp)=0.1 fall=1 td=$&t_cross
@@ -128,7 +130,7 @@ foreach index 1 2 3
   let f_mhz = 1e-6 / period
   let t_o_ns = 1e9 * t_o
   let fto_pct = 100 * t_o / period
-  let delay_ns = 1e9 * (t_cmp - t_cross)
+  let delay_ns = 1e9 * (t_gate_rise - t_cross)
   let pulse_ns = 1e9 * (t_gate_fall - t_gate_rise)
   let tau_ns = 1e9 * (t_tau_end - t_tau_start)
   let reset_ratio = pulse_ns / tau_ns

@@ -31,6 +31,8 @@ CLM count_mode 0 5f
 + v(xana.xcore.s1)={vdd - 0.21} v(xana.xcore.s2)={vdd - 0.21} v(xana.xcore.q)={vdd - 1.20} v(xana.xcore.u)={vdd - 1.11}
 + v(xana.xcore.g1)=0.46 v(xana.xcore.g2)=0.74 v(xana.xcore.nb)=0.65 v(xana.d2)=0.41 v(xana.xcore.r)=0.87
 .ic v(ramp)=0
+* the operating point that benches/power.sh finds without bypass
+.include @OPERATING_POINT@
 
 * device bypass, because the idle kit cells take most of the load time
 .option trtol=1 bypass=1

@@ -61,7 +61,6 @@ end
 let tmax = 1e-6
 tran $&tstep $&tstop 0 $&tmax uic
 
-* a failed crossing keeps its preset, which reads as no start
 let iref = $iref_value
 let unit = $unit_value
 let icore = i(viout)
@@ -69,66 +68,19 @@ let inject = abs(@m.xstart.xmi1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xstart.xm
 let supply_value = $supply
 let supply_now = v(vdd)
 let ok_now = v(core_ok)
-let tnever = 1
-let t_up = 0
-let t_low = tnever
-let t_high = 0
-let t_inj = tnever
-let t_ok = tnever
-let t_settle_low = 0
-let t_settle_high = 0
-let ok_false = 0
-let half = supply_value / 2
+* a supply that never reaches 1.619 V reads as no start
+let t_up = -1
 meas tran t_up when supply_now=1.619 rise=1
-meas tran t_low when icore=$&iref*0.99 cross=last
-meas tran t_high when icore=$&iref*1.01 cross=last
-meas tran t_inj when inject=$&unit*2e-4 cross=last
-meas tran t_ok when ok_now=$&half rise=last
-meas tran t_settle_low when icore=$&iref*0.999 cross=last
-meas tran t_settle_high when icore=$&iref*1.001 cross=last
+.endc
 
-* core_ok counts as high above half the present supply, once the supply can run the logic
-let lie = (ok_now gt 0.5 * supply_now) * (supply_now gt 0.6) * (icore lt 0.5 * iref)
-meas tran ok_false integ lie
-let ok_false_us = ok_false * 1e6
+.include $ROOT/benches/startup_measure.inc
+
+.control
 print ok_false_us
-
-let t_done = t_low
-if t_high > t_done
-  let t_done = t_high
-end
-if t_inj > t_done
-  let t_done = t_inj
-end
-if t_ok > t_done
-  let t_done = t_ok
-end
-if ok_false > 0
-  let t_done = tnever
-end
-
-* the last crossing of the band means nothing unless the run ends inside it
-let i_end_rel = icore[length(icore) - 1] / iref
 print i_end_rel
-if abs(i_end_rel - 1) > 1e-3
-  let t_done = tnever
-end
-* on a slow ramp the core can be within 1 % before the supply reaches 1.62 V
-let t_start_us = (t_done - t_up) * 1e6
-if t_start_us < 0
-  let t_start_us = 0
-end
 print t_start_us
-
 * core_ok rises before the supply stops, so its settling includes the rest of the ramp
-let t_settle = t_settle_low
-if t_settle_high > t_settle
-  let t_settle = t_settle_high
-end
-let t_settle_ramp_us = (t_settle - t_ok) * 1e6
-if t_settle_ramp_us < 0
-  let t_settle_ramp_us = 0
-end
+let t_settle_ramp_us = t_settle_us
 print t_settle_ramp_us
 
 * the supply at which core_ok rises, the floor itself on the slow ramps

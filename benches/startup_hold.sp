@@ -86,81 +86,50 @@ alter @vddd[pwl] = [ 0 0 1 0 ]
 * ngspice would otherwise take the print step as its largest step
 tran 200n 650u 0 1u uic
 
-* a failed crossing keeps its preset, which reads as no start
-let inject_b = abs(@m.xstartb.xmi1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xstartb.xmi3.msky130_fd_pr__nfet_01v8[id])
-let inject_e = abs(@m.xstarte.xmi1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xstarte.xmi3.msky130_fd_pr__nfet_01v8[id])
+* copy b, held at zero current
+let iref = $iref_value
+let unit = $unit_value
+let icore = i(vib)
+let inject = abs(@m.xstartb.xmi1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xstartb.xmi3.msky130_fd_pr__nfet_01v8[id])
 let supply_value = $supply
-foreach copy b e
-  let iref = $iref_value
-  let unit = $unit_value
-  let icore = i(vi$copy)
-  let inject = inject_$copy
-  let supply_now = v(vdd$copy)
-  let ok_now = v(ok$copy)
-  let tnever = 1
-  let t_low = tnever
-  let t_high = 0
-  let t_inj = tnever
-  let t_ok = tnever
-  let t_settle_low = 0
-  let t_settle_high = 0
-  let ok_false = 0
-  let half = supply_value / 2
-  meas tran t_low when icore=$&iref*0.99 cross=last
-  meas tran t_high when icore=$&iref*1.01 cross=last
-  meas tran t_inj when inject=$&unit*2e-4 cross=last
-  meas tran t_ok when ok_now=$&half rise=last
-  meas tran t_settle_low when icore=$&iref*0.999 cross=last
-  meas tran t_settle_high when icore=$&iref*1.001 cross=last
+let supply_now = v(vddb)
+let ok_now = v(okb)
+let t_up = 0
+.endc
 
-  * core_ok counts as high above half the present supply
-  let lie = (ok_now gt 0.5 * supply_now) * (supply_now gt 0.6) * (icore lt 0.5 * iref)
-  meas tran ok_false integ lie
-  let ok_false_us = ok_false * 1e6
-  print ok_false_us
+.include $ROOT/benches/startup_measure.inc
 
-  let t_done = t_low
-  if t_high > t_done
-    let t_done = t_high
-  end
-  if t_inj > t_done
-    let t_done = t_inj
-  end
-  if t_ok > t_done
-    let t_done = t_ok
-  end
-  if ok_false > 0
-    let t_done = tnever
-  end
+* the injector's work where only it can start the core, printed for copies b and e
+.control
+print ok_false_us i_end_rel t_start_us t_settle_us
+let inj_peak = 0
+meas tran inj_peak max inject from=1u
+let inj_peak_ua = inj_peak * 1e6
+let t_release_us = t_inj * 1e6
+print inj_peak_ua t_release_us
 
-  * the last crossing of the band means nothing unless the run ends inside it
-  let i_end_rel = icore[length(icore) - 1] / iref
-  print i_end_rel
-  if abs(i_end_rel - 1) > 1e-3
-    let t_done = tnever
-  end
-  let t_start_us = t_done * 1e6
-  print t_start_us
+* copy e, carried by the injector
+let iref = $iref_value
+let unit = $unit_value
+let icore = i(vie)
+let inject = abs(@m.xstarte.xmi1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xstarte.xmi3.msky130_fd_pr__nfet_01v8[id])
+let supply_value = $supply
+let supply_now = v(vdde)
+let ok_now = v(oke)
+let t_up = 0
+.endc
 
-  let t_settle = t_settle_low
-  if t_settle_high > t_settle
-    let t_settle = t_settle_high
-  end
-  let t_settle_us = (t_settle - t_ok) * 1e6
-  if t_settle_us < 0
-    let t_settle_us = 0
-  end
-  print t_settle_us
+.include $ROOT/benches/startup_measure.inc
 
-  * the injector's work where only it can start the core
-  let inj_peak = 0
-  meas tran inj_peak max inject from=1u
-  let inj_peak_ua = inj_peak * 1e6
-  let t_release_us = t_inj * 1e6
-  print inj_peak_ua
-  print t_release_us
-end
+.control
+print ok_false_us i_end_rel t_start_us t_settle_us
+let inj_peak = 0
+meas tran inj_peak max inject from=1u
+let inj_peak_ua = inj_peak * 1e6
+let t_release_us = t_inj * 1e6
+print inj_peak_ua t_release_us
 
+* copy d, the dip to 0.9 V
 alter @vddd[pwl] = [ 0 0 1u $supply 300u $supply 310u 0.9 330u 0.9 340u $supply ]
 tran 200n 650u 0 1u uic
 let iref = $iref_value
@@ -170,63 +139,19 @@ let inject = abs(@m.xstartd.xmi1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xstartd.
 let supply_value = $supply
 let supply_now = v(vddd)
 let ok_now = v(okd)
-let tnever = 1
-let t_up = tnever
-let t_low = tnever
-let t_high = 0
-let t_inj = tnever
-let t_ok = tnever
-let t_drop = 0
-let t_settle_low = 0
-let t_settle_high = 0
-let ok_false = 0
-let half = supply_value / 2
+* a supply that never comes back to 1.619 V reads as no start
+let t_up = -1
 meas tran t_up when supply_now=1.619 rise=2
-meas tran t_low when icore=$&iref*0.99 cross=last
-meas tran t_high when icore=$&iref*1.01 cross=last
-meas tran t_inj when inject=$&unit*2e-4 cross=last
-meas tran t_ok when ok_now=$&half rise=last
-meas tran t_drop when ok_now=$&half fall=last
-meas tran t_settle_low when icore=$&iref*0.999 cross=last
-meas tran t_settle_high when icore=$&iref*1.001 cross=last
-let lie = (ok_now gt 0.5 * supply_now) * (supply_now gt 0.6) * (icore lt 0.5 * iref)
-meas tran ok_false integ lie
-let ok_false_us = ok_false * 1e6
-print ok_false_us
+.endc
 
-* supply at which core_ok falls in the dip
+.include $ROOT/benches/startup_measure.inc
+
+* the supply at which core_ok falls in the dip
+.control
+print ok_false_us i_end_rel t_start_us t_settle_us
+let t_drop = 0
+meas tran t_drop when ok_now=$&half fall=last
 meas tran ok_fall_v find supply_now at=$&t_drop
 print ok_fall_v
-
-let t_done = t_low
-if t_high > t_done
-  let t_done = t_high
-end
-if t_inj > t_done
-  let t_done = t_inj
-end
-if t_ok > t_done
-  let t_done = t_ok
-end
-if ok_false > 0
-  let t_done = tnever
-end
-let i_end_rel = icore[length(icore) - 1] / iref
-print i_end_rel
-if abs(i_end_rel - 1) > 1e-3
-  let t_done = tnever
-end
-let t_start_us = (t_done - t_up) * 1e6
-print t_start_us
-let t_settle = t_settle_low
-if t_settle_high > t_settle
-  let t_settle = t_settle_high
-end
-let t_settle_us = (t_settle - t_ok) * 1e6
-if t_settle_us < 0
-  let t_settle_us = 0
-end
-print t_settle_us
-
 .endc
 .end

@@ -129,8 +129,10 @@ foreach supply $supplies
 
   * comparator offset at the corner's supply
   if abs($supply - $corner_supply) < 0.001
+    * At ff, 1.62 V and -20 C the operating point failed without gshunt, as the dc sweeps did.
     alter vfix = $supply
     alter ffix gain = 1
+    option gshunt = 1e-12
     echo "temp vos_v" > thermal_vos.txt
     foreach celsius -20 30 105
       option temp = $celsius
@@ -138,6 +140,7 @@ foreach supply $supplies
       let vos = v(vref) - v(fix_out)
       echo "$celsius $&vos" >> thermal_vos.txt
     end
+    option gshunt = 0
     alter vfix = 0
     alter ffix gain = 0
   end
@@ -162,10 +165,11 @@ foreach supply $supplies
   end
 
   * oscillator transients from the operating point with an empty capacitor, precise before fast
-  * Three periods from the second osc_clk edge, gear integration and a 2 ns maximum step. With the
+  * Three periods from the second osc_clk edge, gear integration and a 1 ns maximum step. With the
   * trapezoidal rule single frequencies moved by up to 0.2 % with the step (0.8 C at p = 0.7), and
   * 2 ns still read 0.1 % high at tt; gear at 2 ns agreed with the trapezoidal rule at 0.5 ns within
-  * 0.003 %.
+  * 0.003 % at tt, but read 0.19 % high in fast mode at ff_hot, where the reset pulse is about 2.4 ns,
+  * and the model fit there was 0.64 C at 2 ns against 0.05 C at 1 ns.
   * Each run starts from a freshly loaded circuit, so that its operating point owes nothing to the
   * analyses before it.
   foreach celsius $temperatures
@@ -193,7 +197,7 @@ foreach supply $supplies
       let expected = $charge / ($share * settled) + $overhead
       let stop_value = 5.2 * expected
       set stop = "$&stop_value"
-      tran 1n $stop 0 2n
+      tran 1n $stop 0 1n
       let half = supply_value / 2
       let top_level = $reference
       let t_first = 0

@@ -43,23 +43,14 @@ def read_dc(path):
     mean is kept.
     """
     sweeps = {}
-    with open(path) as handle:
-        header = handle.readline().split()
-        if header != DC_HEADER:
-            raise ValueError(f"{path}: bad header {header}")
-        for line in handle:
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 3:
-                raise ValueError(f"{path}: bad line {line!r}")
-            temperature, supply, current = (float(field) for field in fields)
-            if not all(math.isfinite(value) for value in (temperature, supply, current)):
-                raise ValueError(f"{path}: bad line {line!r}")
-            if current <= 0:
-                raise ValueError(f"{path}: mirror current must be positive")
-            if temperature >= -20.0:
-                sweeps.setdefault(round(supply, 3), []).append((temperature, current))
+    for fields in calib.read_table(path, DC_HEADER, 3):
+        temperature, supply, current = (float(field) for field in fields)
+        if not all(math.isfinite(value) for value in (temperature, supply, current)):
+            raise ValueError(f"{path}: bad line {' '.join(fields)!r}")
+        if current <= 0:
+            raise ValueError(f"{path}: mirror current must be positive")
+        if temperature >= -20.0:
+            sweeps.setdefault(round(supply, 3), []).append((temperature, current))
     if not sweeps:
         raise ValueError(f"{path}: no points")
     result = {}
@@ -81,20 +72,11 @@ def read_dc(path):
 def read_offsets(path):
     """{temperature: offset} of the comparator at -20, 30 and 105 C."""
     offsets = {}
-    with open(path) as handle:
-        header = handle.readline().split()
-        if header != VOS_HEADER:
-            raise ValueError(f"{path}: bad header {header}")
-        for line in handle:
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 2:
-                raise ValueError(f"{path}: bad line {line!r}")
-            temperature, offset = float(fields[0]), float(fields[1])
-            if not (math.isfinite(offset) and abs(offset) < 0.1):
-                raise ValueError(f"{path}: implausible offset {line!r}")
-            offsets[temperature] = offset
+    for fields in calib.read_table(path, VOS_HEADER, 2):
+        temperature, offset = float(fields[0]), float(fields[1])
+        if not (math.isfinite(offset) and abs(offset) < 0.1):
+            raise ValueError(f"{path}: implausible offset {' '.join(fields)!r}")
+        offsets[temperature] = offset
     for temperature in MODEL_TEMPERATURES:
         if temperature not in offsets:
             raise ValueError(f"{path}: no offset at {temperature:g} C")
@@ -104,21 +86,15 @@ def read_offsets(path):
 def read_oscillator(path):
     """{(supply, mode, temperature): (frequency, current, t_o)}"""
     table = {}
-    with open(path) as handle:
-        header = handle.readline().split()
-        if header != OSC_HEADER:
-            raise ValueError(f"{path}: bad header {header}")
-        for line in handle:
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 6 or fields[1] not in calib.MODES:
-                raise ValueError(f"{path}: bad line {line!r}")
-            supply, temperature, frequency, current, overhead = (float(fields[k]) for k in (0, 2, 3, 4, 5))
-            if not (all(math.isfinite(v) for v in (supply, temperature, frequency, current, overhead))
-                    and frequency > 0 and current > 0 and 0 <= overhead < 1 / frequency):
-                raise ValueError(f"{path}: implausible oscillator figures {line!r}")
-            table[(round(supply, 3), fields[1], temperature)] = (frequency, current, overhead)
+    for fields in calib.read_table(path, OSC_HEADER, 6):
+        line = " ".join(fields)
+        if fields[1] not in calib.MODES:
+            raise ValueError(f"{path}: bad line {line!r}")
+        supply, temperature, frequency, current, overhead = (float(fields[k]) for k in (0, 2, 3, 4, 5))
+        if not (all(math.isfinite(v) for v in (supply, temperature, frequency, current, overhead))
+                and frequency > 0 and current > 0 and 0 <= overhead < 1 / frequency):
+            raise ValueError(f"{path}: implausible oscillator figures {line!r}")
+        table[(round(supply, 3), fields[1], temperature)] = (frequency, current, overhead)
     return table
 
 

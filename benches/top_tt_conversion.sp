@@ -26,8 +26,10 @@ Xctl vdd 0 clk_ref rst_n mode core_ok osc_clk mode_q count_mode valid
 + v(xana.xcore.s1)={vdd - 0.21} v(xana.xcore.s2)={vdd - 0.21} v(xana.xcore.q)={vdd - 1.20} v(xana.xcore.u)={vdd - 1.11}
 + v(xana.xcore.g1)=0.46 v(xana.xcore.g2)=0.74 v(xana.xcore.nb)=0.65 v(xana.d2)=0.41 v(xana.xcore.r)=0.87
 .ic v(ramp)=0
+.include @OPERATING_POINT@
 
 * device bypass for run time; it raises the frequency by about 1 %, which the ratio to 30 C cancels
+* The transient starts clamped on the operating point that benches/whole_op.sh finds without bypass.
 .option trtol=1 bypass=1
 .csparam vsupply = {vdd}
 

@@ -11,11 +11,8 @@ TEMPERATURES = (-20.0, 30.0, 105.0)
 
 def read_counts(path):
     counts = {}
-    with open(path) as handle:
-        if handle.readline().split() != ["temp", "count"]:
-            raise ValueError(f"{path}: bad header")
-        for temperature, count in calib.read_pairs(handle, path):
-            counts[temperature] = int(count)
+    for temperature, count in calib.read_table(path, ["temp", "count"], 2):
+        counts[float(temperature)] = int(float(count))
     for temperature in TEMPERATURES:
         if temperature not in counts:
             raise ValueError(f"{path}: no conversion at {temperature:g} C")

@@ -91,13 +91,15 @@ built yet.
        f t_o cancels and is never judged.
      - risks accuracy
      - Calibrate at 1.8 V and read at 1.62 and 1.98 V; add a supply item to the error budget.
-     - Not built yet (pending).
+     - thermal calibrates at 30 C and 1.8 V and reads at the corner's supply, and at 1.62 V as well at
+       ff_hot; the supply term is a column of the error budget in doc/oscillator.rst. Row accuracy.
    * - C3
      - Switching mirror legs at their gates disturbs pg for longer than the 8-cycle wait.
      - risks accuracy after a mode change
      - Every leg keeps its current and is steered below its cascode, to the ramp or to a dump load.
      - out_mirror is built that way. mode_change bench at tt: the first fast count after a change
-       against a steady fast count (row mode_change, within 1 LSB).
+       against a steady fast count (row mode_change, within 1 LSB). Its checks have known-answer tests
+       (tests/test_mode_change_checks.py).
    * - C4
      - The function row passes with a dead oscillator or a counter that never sees the gate.
      - blocks the function row's meaning
@@ -145,8 +147,8 @@ built yet.
      - Between -20, 30 and 105 C the accuracy comes from an interpolated overhead that no run checks.
      - risks accuracy
      - Oscillator transients at intermediate temperatures in both modes, read through the curve.
-     - thermal transients at 0 and 70 C in both modes, row osc_model_fit. Met at tt and ss_cold,
-       0.64 C at ff_hot against 0.5 C (pending).
+     - thermal transients at 0 and 70 C in both modes, row osc_model_fit. With a 1 ns step met at tt,
+       ff_hot and the ss_hot crossing (0.18, 0.05 and 0.25 C); at 2 ns ff_hot read 0.64 C.
    * - R17
      - The offset rule counted vth0 alone and left out voff and the PMOS legs.
      - blocks mismatch rows

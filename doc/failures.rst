@@ -141,6 +141,28 @@ to 0.054 %/V at tt, well inside the row, so the fault was replaced by a slip tha
 catches: the okbar capacitor tied to vss (``tests/faults/okbar_cap_to_ground.patch``), which read
 1e6 at every ramp at tt.
 
+Whole-circuit benches on a false operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the clean-clone CI run of the re-sized design, top_tt's conversions at -20 and 105 C returned the
+fault code and the power bench measured nothing: their operating points, found with device bypass,
+were false states (pg at 0.595 V and core_ok low in top_tt; 0.93 A from the supply and the kit-cell
+controller's nodes at 0.82 V in the power bench). Both benches, like the mode-change bench before them,
+now take the operating point without bypass from ``benches/whole_op.sh`` and start their transients
+clamped on it. In signoff's ngspice set-up (its ``.spiceinit`` selects the hsa compatibility mode) the
+operating point at 105 C from the deck's own 30 C ``.nodeset`` went from gmin and source stepping into
+one transient operating point after another for 20 minutes; top_tt now seeds the -20 and 105 C
+operating points with the whole 30 C one, and the 105 C point then converged at once. The same deck run
+without that set-up converged in 45 s in a scratch run.
+
+Comparator delay not found at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+osc_block measured the comparator's delay to ``cmp`` at half the supply. At ff_hot in precise mode
+``cmp`` set the reset latch below that level and fell back with the ramp, so the measure found nothing
+and every row of the run went unjudged. The delay is now taken to the switch gate at half the supply,
+which is the delay that adds to t_o.
+
 Earlier runs of the re-sized core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

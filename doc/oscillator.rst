@@ -152,7 +152,7 @@ Figure                Definition
 f_MODE_mhz            mean frequency over eight periods after 1.5 us (MODE is precise, fast or hot)
 t_o_MODE_ns           period less VREF over the mean slope from 0.2 to 0.7 V of the same eight cycles
 fto_MODE_pct          f t_o in %
-delay_MODE_ns         ramp crossing VREF to ``cmp`` at half supply, fourth cycle
+delay_MODE_ns         ramp crossing VREF to the switch gate at half supply, fourth cycle
 pulse_MODE_ns         switch gate above half supply
 tau_MODE_ns           ramp falling from 100 mV to 36.8 mV with the switch closed
 i_ramp_MODE_ua        mean ramp current over the eight periods
@@ -225,7 +225,7 @@ gmin that ngspice puts across every junction). It is off again for the
 operating points and transients that follow. The deck then runs
 oscillator transients in both modes from the operating point with the
 capacitor empty. Each transient measures three periods from the second rising
-edge of ``osc_clk``, with gear integration and a 2 ns maximum step (see Time
+edge of ``osc_clk``, with gear integration and a 1 ns maximum step (see Time
 step): the frequency, the mode's own ``t_o`` and the mean ramp current. The
 mean current is taken between crossings of 0.45 V in the middle of the ramp,
 because the mirror's output node discharges through the ammeter as the switch
@@ -349,15 +349,19 @@ fit_err_c (C)              -0.04/0.18  -0.09/0.26  0.01/0.64
 =========================  ==========  ==========  ==========  ==============
 
 The accuracy row is met at every corner, with 0.25 C of margin at ss_cold in
-fast mode. The model fit (``osc_model_fit``) is met at tt and ss_cold and missed
-at ff_hot in fast mode at 70 C (0.64 C). That is the integration, not the
-circuit: at ff_hot, 1.98 V and 70 C the gear method with a 1 ns step and the
-trapezoidal rule with 0.5 ns agree within 0.013 % in fast mode, while the
-deck's 2 ns step reads 0.19 % higher (``t_o`` of 8.18 ns against 8.77 ns), and
-in precise mode 2 ns reads 0.11 % above 1 ns (scratch runs of the deck's
-circuit, schematic). The reset pulse is shortest there (2.4 ns), close to the
-step. A 1 ns step would lengthen the ff_hot run, by estimate past 15 minutes,
-and the deck has not been run with it.
+fast mode. The model fit (``osc_model_fit``) was missed at ff_hot in fast mode
+at 70 C (0.64 C) with the deck's former 2 ns step. That was the integration,
+not the circuit: at ff_hot, 1.98 V and 70 C the gear method with a 1 ns step
+and the trapezoidal rule with 0.5 ns agree within 0.013 % in fast mode, while
+2 ns read 0.19 % higher (``t_o`` of 8.18 ns against 8.77 ns), and in precise
+mode 2 ns read 0.11 % above 1 ns (scratch runs of the deck's circuit,
+schematic). The reset pulse is shortest there (2.4 ns), close to the step. The
+deck now uses 1 ns. With it ``signoff sim signoff/skotem.toml thermal --corner
+ff_hot`` gave a fit of -0.05 to 0.05 C and took 13.2 minutes of one core, the
+tt run of ``make cal`` -0.04 to 0.18 C, and the ss_hot crossing run (the same
+process, supply and passives as ss_cold, and the bench sweeps temperature
+itself) -0.08 to 0.25 C, all on the schematic. The columns of the table above
+are from the 2 ns deck.
 
 The error splits into three terms, found by replacing the corner's parts of the
 reading with typical ones one at a time: the shape of the DC current I(T)/I(30)
@@ -407,9 +411,9 @@ trtol=1`` (``option trtol=1`` in the control block).
 ``trtol=1`` alone still leaves a bias that grows with the maximum step. The
 fast run of ``osc_block`` at tt read 2.66606 MHz with a 10 ns maximum step,
 2.66369 MHz with 2 ns, 2.66394 MHz with 1 ns and 2.66406 MHz with 0.5 ns. The
-oscillator's own testbenches (osc_block, thermal) use 2 ns, within 0.015 % of
-the 0.5 ns result, because the resized core made 1 ns runs about three times
-longer. The error of a larger step does not fall smoothly with the step, so it
+oscillator's own testbenches first used 2 ns, within 0.015 % of the 0.5 ns
+result there, because the resized core made 1 ns runs of osc_block about three
+times longer; osc_block still does. The error of a larger step does not fall smoothly with the step, so it
 does not cancel in the ratio to 30 C. With the resized core at ss_cold, 10 ns
 read 0.20 % above 2 ns in fast mode at 30 C but within 0.03 % at -20, 0, 70 and
 105 C, and 4 ns read 0.20 % above 2 ns in precise mode at -20 C, where 10 ns,
@@ -417,7 +421,8 @@ read 0.20 % above 2 ns in fast mode at 30 C but within 0.03 % at -20, 0, 70 and
 0.08 % (70 C) above a 0.5 ns step in fast mode, while the gear method at 2 ns
 agreed with the trapezoidal rule at 0.5 ns within 0.003 %, and cost less than
 the trapezoidal rule at 2 ns. The thermal testbench therefore integrates with
-gear at 2 ns. These comparisons are scratch runs of the thermal testbench's
+gear, at 2 ns at first and now at 1 ns, since gear at 2 ns still read 0.19 %
+high in fast mode at ff_hot (see Accuracy at the corners). These comparisons are scratch runs of the thermal testbench's
 circuit (schematic). At p = 0.7, 0.1 % is 0.4 C.
 
 The whole-circuit benches top, top_tt and power keep a 10 ns step and set
@@ -430,7 +435,13 @@ top at ss_cold counted 368 edges with bypass against 361 without it (1.9 %).
 These counts are from the first-cut core. Bypass also moved the frequency by
 up to 0.7 % from one block of 25 periods to the next in a whole-circuit run at
 tt, against 0.05 % without it, and by up to 2 % on the re-sized core, so the
-mode-change bench sets its own tighter bypass tolerance (see below).
+mode-change bench sets its own tighter bypass tolerance (see below). With
+bypass the operating point of the whole circuit converged to false states
+(design failures, Whole-circuit benches on a false operating point), so top_tt,
+power and the mode-change bench take it without bypass (``benches/whole_op.sh``)
+and start their transients clamped on it; top keeps its own operating point,
+which met its row at all three corners in the clean-clone CI runs of the
+re-sized design.
 
 Mode change
 -----------
