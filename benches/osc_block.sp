@@ -39,6 +39,11 @@ CWH clk_hold 0 10f
 + v(xcore.s1)={vdd - 0.2092} v(xcore.s2)={vdd - 0.2092} v(xcore.q)={vdd - 1.2021} v(xcore.u)={vdd - 1.1079}
 + v(xcore.r)=0.8725 v(d2)=0.4071 v(xcore.g1)=0.4606 v(xcore.g2)=0.7416 v(xcore.nb)=0.6492
 + v(xosc_hold.xrst.q)=0
++ v(xstart.ltail)={vdd - 0.5017} v(xstart.lgood)=0.4865 v(xstart.d2_low)=0
++ v(xstart.xtail)={vdd - 0.7549} v(xstart.xgood)=0.387 v(xstart.xy_off)=0.04
++ v(xstart.d2_okn)={vdd} v(xstart.d2_bad)=0 v(xstart.xy_okn)={vdd} v(xstart.xy_bad)=0
++ v(xosc.cmp)=0 v(xosc.xcmp.second)={vdd} v(xosc.xrst.q)=0 v(xosc.xrst.qb)={vdd} v(xosc.xrst.gate)=0
++ v(xosc.xrst.stop)=0 v(xosc.xrst.d1)={vdd} v(xosc.xrst.d2)=0 v(xosc.xrst.d3)={vdd}
 .ic v(ramp)=0
 
 .option trtol=1 noinit
@@ -46,6 +51,12 @@ CWH clk_hold 0 10f
 .csparam vreference = {vref}
 
 .control
+* no transient fallback for a failed operating point
+* At ff_cold gmin stepping failed and the fallback's pseudo-transient left the core unsettled: precise
+* mode ran at 0.955 MHz against 1.348 MHz in the thermal bench's transient at the same process, supply
+* and temperature. With the start-up's nodes and the oscillator's logic levels at an empty ramp in the
+* .nodeset, source stepping finds the operating point there, and a failed one stops the run.
+optran 1 1 1 0 0 0
 save v(osc_clk) v(ramp) v(xosc.cmp) v(xosc.xrst.gate) v(xosc.xrst.stop) v(xosc_hold.xrst.gate)
 + i(vprobe) i(vbias) i(vosc) i(vhold) i(vlegs)
 let supply_value = vsupply

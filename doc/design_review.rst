@@ -67,8 +67,8 @@ built yet.
      - Leakage into the ramp at ff, 1.98 V, 105 C amounts to 0.45 to 1.6 C in precise mode.
      - risks accuracy
      - Stacked reset switch, steering switches with small V_DS, injector stacks of long devices.
-     - osc_block measures 0.068 nA of ramp leakage at ff_hot. thermal at ff_hot. The 1.62 V crossing
-       is not run yet.
+     - osc_block measures the ramp leakage at every corner (row osc_leak_pct): 0.024 % of the precise
+       current at ff_hot, and 0.023 % at the ff_hot_low crossing (doc/crossings.rst). thermal at ff_hot.
    * - R9
      - f t_o drifts with temperature, and its drift costs accuracy.
      - risks accuracy

@@ -163,6 +163,17 @@ osc_block measured the comparator's delay to ``cmp`` at half the supply. At ff_h
 and every row of the run went unjudged. The delay is now taken to the switch gate at half the supply,
 which is the delay that adds to t_o.
 
+Operating points at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the ff_cold crossing osc_block's operating point failed gmin stepping and ngspice's pseudo-transient
+fallback left the core unsettled, so precise mode ran at 0.955 MHz against 1.348 MHz in the thermal
+bench at the same process, supply and temperature. The bench now has the
+fallback off, so such a case stops the run, and its .nodeset holds the start-up's nodes and the
+oscillator's logic levels at an empty ramp, from which source stepping finds the operating point. At
+the ff_hot_low crossing the thermal bench's comparator-offset operating point at -20 C failed; it now
+runs with the 1 pS gshunt of the dc sweeps.
+
 Earlier runs of the re-sized core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -195,7 +206,7 @@ MN8 built of four units at I_U / 4 put a pole of about 400 kHz at d2, under a 1.
 on r. MN8 is now one unit at I_U / 8, a current-scaled replica of the diode, and r carries 625 um2.
 
 Mirror V_SD of 87 mV at ss_cold
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The PMOS cascodes ran at too high a current density, which left the mirror units 87 mV of V_SD at ss,
 1.62 V, -20 C. The cascodes were widened to W = 10 um and MNC runs at 1.5 times a sink's current, which

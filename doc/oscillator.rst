@@ -335,18 +335,18 @@ The curve in ``cal/thermal_tt.csv`` comes from the tt run below. Every figure
 is from the schematic and ``signoff sim signoff/skotem.toml thermal --corner
 CORNER``, with ``err_c`` read through that curve.
 
-=========================  ==========  ==========  ==========  ==============
-Figure                     tt          ss_cold     ff_hot      ff_hot, 1.62 V
-=========================  ==========  ==========  ==========  ==============
-iu_ratio_105               1.1739      1.1701      1.1781      1.1781
-p                          0.7253      0.7107      0.7414      0.7414
-slope_fast_khz_per_c       5.459       4.656       6.479       6.235
-slope_precise_khz_per_c    2.822       2.430       3.306       3.282
-err_c, fast (C)            0           -2.75/-0.28 -0.91/+2.31 -1.06/+0.01
-err_c, precise (C)         0           -1.65/+0.33 -1.27/+1.19 -0.51/+1.38
-err_c, checks (C)          -0.04/0.18  -2.00/0.07  -0.91/2.02
-fit_err_c (C)              -0.04/0.18  -0.09/0.26  0.01/0.64
-=========================  ==========  ==========  ==========  ==============
+=========================  ============  ============  ============  ==============
+Figure                     tt            ss_cold       ff_hot        ff_hot, 1.62 V
+=========================  ============  ============  ============  ==============
+iu_ratio_105               1.1739        1.1701        1.1781        1.1781
+p                          0.7253        0.7107        0.7414        0.7414
+slope_fast_khz_per_c       5.459         4.656         6.479         6.235
+slope_precise_khz_per_c    2.822         2.430         3.306         3.282
+err_c, fast (C)            0             -2.75/-0.28   -0.91/+2.31   -1.06/+0.01
+err_c, precise (C)         0             -1.65/+0.33   -1.27/+1.19   -0.51/+1.38
+err_c, checks (C)          -0.04/0.18    -2.00/0.07    -0.91/2.02
+fit_err_c (C)              -0.04/0.18    -0.09/0.26    0.01/0.64
+=========================  ============  ============  ============  ==============
 
 The accuracy row is met at every corner, with 0.25 C of margin at ss_cold in
 fast mode. The model fit (``osc_model_fit``) was missed at ff_hot in fast mode
