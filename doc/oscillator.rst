@@ -331,9 +331,13 @@ described under Accuracy at the corners.
 Accuracy at the corners
 -----------------------
 
-The curve in ``cal/thermal_tt.csv`` comes from the tt run below. Every figure
-is from the schematic and ``signoff sim signoff/skotem.toml thermal --corner
-CORNER``, with ``err_c`` read through that curve.
+The curve in ``cal/thermal_tt.csv`` comes from ``make cal``, the tt run of the
+thermal bench. Every figure is from the schematic and ``signoff sim
+signoff/skotem.toml thermal --corner CORNER`` with the former 2 ns step, with
+``err_c`` read through that curve, except the fit_err_c row, which is from the
+1 ns step in the clean-clone CI run of c9d8ab4. In that run the accuracy row
+read -0.04 to 0.18 C at tt, -2.76 to 0.32 C at ss_cold and -1.29 to 1.40 C at
+ff_hot.
 
 =========================  ============  ============  ============  ==============
 Figure                     tt            ss_cold       ff_hot        ff_hot, 1.62 V
@@ -345,7 +349,7 @@ slope_precise_khz_per_c    2.822         2.430         3.306         3.282
 err_c, fast (C)            0             -2.75/-0.28   -0.91/+2.31   -1.06/+0.01
 err_c, precise (C)         0             -1.65/+0.33   -1.27/+1.19   -0.51/+1.38
 err_c, checks (C)          -0.04/0.18    -2.00/0.07    -0.91/2.02
-fit_err_c (C)              -0.04/0.18    -0.09/0.26    0.01/0.64
+fit_err_c (C)              -0.04/0.18    -0.08/0.25    -0.05/0.05
 =========================  ============  ============  ============  ==============
 
 The accuracy row is met at every corner, with 0.25 C of margin at ss_cold in
@@ -360,8 +364,8 @@ deck now uses 1 ns. With it ``signoff sim signoff/skotem.toml thermal --corner
 ff_hot`` gave a fit of -0.05 to 0.05 C and took 13.2 minutes of one core, the
 tt run of ``make cal`` -0.04 to 0.18 C, and the ss_hot crossing run (the same
 process, supply and passives as ss_cold, and the bench sweeps temperature
-itself) -0.08 to 0.25 C, all on the schematic. The columns of the table above
-are from the 2 ns deck.
+itself) -0.08 to 0.25 C, all on the schematic. The fit_err_c row of the table
+above is from the 1 ns deck.
 
 The error splits into three terms, found by replacing the corner's parts of the
 reading with typical ones one at a time: the shape of the DC current I(T)/I(30)

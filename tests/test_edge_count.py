@@ -1,41 +1,22 @@
-import os
-import shutil
-import subprocess
-import tempfile
 import unittest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TEMPLATE = os.path.join(ROOT, "tests", "cases", "edge_count", "waveforms.sp")
+import deck_runner
 
 # edges at 0.1001 + 0.4 k us: 25 before the gate opens at 10 us, 625 before it closes at 250 us
 EDGES_IN_WINDOW = 600
 
 
 def run_deck(count, close_us=250.0, valid_level=1.8):
-    with open(TEMPLATE) as handle:
-        deck = handle.read()
-    bits = "\n".join(f"VB{bit} count{bit} 0 {1.8 if count >> bit & 1 else 0}" for bit in range(16))
-    deck = (deck.replace("@ROOT@", ROOT).replace("@BITS@", bits)
-            .replace("@CLOSE_END@", f"{close_us + 0.002:g}").replace("@CLOSE@", f"{close_us:g}")
-            .replace("@VALID@", f"{valid_level:g}"))
-    with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, "edge_count.sp")
-        with open(path, "w") as handle:
-            handle.write(deck)
-        result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition("=")
-        if value and name.strip() in ("count", "edges", "window_us", "count_err_lsb"):
-            figures[name.strip()] = float(value.split()[0])
-    return figures
+    return deck_runner.run_case("edge_count", {
+        "@BITS@": deck_runner.count_sources(count),
+        "@CLOSE_END@": f"{close_us + 0.002:g}", "@CLOSE@": f"{close_us:g}", "@VALID@": f"{valid_level:g}",
+    }, ("count", "edges", "window_us", "count_err_lsb"))
 
 
 class EdgeCount(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        if shutil.which("ngspice") is None:
-            raise RuntimeError("ngspice is needed for the edge-count tests")
+        deck_runner.require_ngspice()
 
     def test_known_edges(self):
         figures = run_deck(EDGES_IN_WINDOW)

@@ -1,11 +1,6 @@
-import os
-import shutil
-import subprocess
-import tempfile
 import unittest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TEMPLATE = os.path.join(ROOT, "tests", "cases", "startup_measure", "waveforms.sp")
+import deck_runner
 
 # The supply is up at 10 us. The current (in units of I_REF) rises from 0 at 10 us to 1.2 at 40 us and
 # falls to 1 at 60 us: last crossings of 0.99 at 34.75 us, of 1.01 at 59 us, of 1.001 at 59.9 us.
@@ -21,28 +16,15 @@ def ok_rising_at(microseconds):
 
 def run_deck(current=CURRENT, injector=INJECTOR, ok=ok_rising_at(45), supply=SUPPLY,
              t_up="let t_up = 10e-6"):
-    with open(TEMPLATE) as handle:
-        deck = handle.read()
-    deck = (deck.replace("@ROOT@", ROOT).replace("@ICORE@", current).replace("@INJECT@", injector)
-            .replace("@SUPPLY@", supply).replace("@OK@", ok).replace("@TUP@", t_up))
-    with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, "startup_measure.sp")
-        with open(path, "w") as handle:
-            handle.write(deck)
-        result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition("=")
-        if value and name.strip() in ("t_start_us", "t_settle_us", "ok_false_us", "i_end_rel"):
-            figures[name.strip()] = float(value.split()[0])
-    return figures
+    return deck_runner.run_case("startup_measure", {
+        "@ICORE@": current, "@INJECT@": injector, "@SUPPLY@": supply, "@OK@": ok, "@TUP@": t_up,
+    }, ("t_start_us", "t_settle_us", "ok_false_us", "i_end_rel"))
 
 
 class StartupMeasure(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        if shutil.which("ngspice") is None:
-            raise RuntimeError("ngspice is needed for the start-up measurement tests")
+        deck_runner.require_ngspice()
 
     def test_known_start_and_settling(self):
         figures = run_deck()

@@ -21,32 +21,35 @@ and maps the ratio through one fixed curve per mode (cal/thermal_tt.csv).
 ## Results
 
 All figures are from the schematic (no block is drawn yet), from the report and run folders of a
-`.ci/run` on a clean clone of commit 781ecca (3231 s, SIGNOFF FAIL). That run is not a passing run.
-Outside signoff/pending it failed function_tt (top_tt returned the fault code at -20 and 105 C, where
-the whole-circuit operating point with device bypass lands on a false state with pg at 0.595 V), power
-(its t_stop measure found nothing) and osc_block at ff_hot (its t_cmp measure found nothing). The
-planted fault was caught. Rows that are not met are listed in signoff/pending.
+`.ci/run` on a clean clone of commit c9d8ab4 (2538 s, SIGNOFF OPEN: 23 of 34 spec items passed, and
+the 11 others are the model, logic-bench and flow rows listed in signoff/pending). The planted fault
+was caught.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
 | Line sensitivity (%/V) | +-1 | 0.010 | 0.011 | 0.009 | signoff run, linesens |
-| RGC phase margin, NMOS / PMOS loop (deg) | >= 45 | 75.0 / 64.0 | 76.5 / 65.6 | 72.9 / 61.7 | signoff run, rgc_loop |
+| RGC phase margin, least of both loops (deg) | >= 45 | 64.0 | 65.6 | 61.7 | signoff run, rgc_loop |
 | Start-up on a ramp, worst of 1 us to 1 ms (us) | <= 200 | 106.2 | 139.9 | 75.5 | signoff run, startup |
 | Start-up at a steady supply and after a dip (us) | <= 200 | 108.8 | 148.8 | 67.2 | signoff run, startup_hold |
 | Settling to 0.1 % after core_ok (us) | <= 64 | 35.0 | 55.3 | 41.3 | signoff run, startup_hold |
 | p of I_U(T) | | 0.725 | 0.711 | 0.741 | signoff run, thermal |
 | Least local slope, fast / precise (kHz/C) | >= 4 / >= 2 | 5.46 / 2.82 | 4.66 / 2.43 | 6.24 / 3.28 | signoff run, thermal |
-| Error after calibration (C) | +-3 | -0.04 to 0.17 | -2.75 to 0.33 | -1.27 to 2.31 | signoff run, thermal |
-| Oscillator transients against the model (C) | +-0.5 | 0.18 | 0.26 | 0.64, unmet | signoff run, thermal |
-| Precise-mode frequency (MHz) | >= 0.65 | 1.335 | 1.045 | no value (t_cmp) | signoff run, osc_block |
-| Mismatch, 3 sigma at -20 / 105 C (C) | +-4 | 2.58 / 2.37 | | | signoff run, mismatch, 30 samples |
+| Error after calibration (C) | +-3 | -0.04 to 0.18 | -2.76 to 0.32 | -1.29 to 1.40 | signoff run, thermal |
+| Oscillator transients against the model (C) | +-0.5 | 0.18 | 0.25 | 0.05 | signoff run, thermal |
+| Precise-mode frequency (MHz) | >= 0.65 | 1.336 | 1.045 | 1.784 | signoff run, osc_block |
+| Reset pulse over the switch's time constant, least | >= 10 | 17.4 | 18.5 | 20.0 | signoff run, osc_block |
+| Leakage onto the ramp (% of the precise current) | <= 0.05 | 0.0038 | 0.0038 | 0.024 | signoff run, osc_block |
+| Mismatch, 3 sigma at -20 / 105 C (C) | +-4 | 2.68 / 2.43 | | | signoff run, mismatch, 30 samples |
 | Start-up on a 1 us ramp, 30 mismatch samples (us) | <= 200 | 96.7 to 116.7 | | | signoff run, startup |
-| Power, fast mode, logic included (uW) | <= 60 | 16.4 printed, row not read (t_stop) | | | signoff run, power |
-| Count against osc_clk edges (LSB) | <= 1.5 | 0 (645 counts) | 1 (517) | met (0 to 1) | signoff run, top |
-| Reading at -20 / 105 C, whole circuit (C) | +-4 | count 0 (fault code) at -20 and 105 C, unmet | | | signoff run, top_tt |
+| Power, fast mode, logic included (uW) | <= 60 | 29.5 | | | signoff run, power |
+| Count against osc_clk edges (LSB) | <= 1.5 | 0 (645 counts) | 1 (517) | 0 (857) | signoff run, top |
+| Reading at -20 / 105 C, whole circuit (C) | +-4 | -0.44 / -1.31 (576, 648, 752 counts) | | | signoff run, top_tt |
 | First fast count after a mode change (LSB) | +-1 | 0 (637 counts) | | | signoff run, mode_change |
 
-The PTAT core holds 687 MOS units and 25,400 um2 of gate. Blank cells were not run for this table. The model, logic bench and flow rows are not built yet.
+The PTAT core holds 687 MOS units and 25,400 um2 of gate. Blank cells were not run for this table. The
+model, logic bench and flow rows are not built yet. The crossing corners (slow and hot, fast and cold,
+fast and hot at 1.62 V, the MIM capacitor high and low) were run outside CI and are in
+doc/crossings.rst.
 
 ## Fresh machine
 
@@ -60,10 +63,10 @@ Pass the tests (unit tests, directed RTL tests, then `signoff run` on every conf
 
 `make test` is the same test command without the tool checks and installs of `.ci/run`.
 
-CI last passed on 7d866a0 (1546 s on 8 cores, SIGNOFF OPEN). The run of 781ecca took 3231 s, so CI
-is over its 30-minute aim with the re-sized core:
-the mismatch bench (about 3 CPU-minutes a sample), the 30 start-up transients of mismatch samples and
-the two mode-change transients add to the power bench's 25 minutes.
+CI passed on c9d8ab4 in 2538 s on 8 cores (SIGNOFF OPEN). That is over its 30-minute aim, and the
+case is listed in signoff/pending: nine whole-circuit transients (top at three corners, top_tt at three
+temperatures, the two mode-change runs and the power bench) each ran for 13 to 26 minutes in that run,
+side by side with the 30 mismatch samples and the other benches.
 
 ## Sign-off
 
