@@ -7,30 +7,21 @@ make -s ctrl-vvp || exit 1
 sed "s#\$ROOT#$root#g" top/ctrl_cosim.spice > "$run/ctrl_cosim.spice"
 
 # decks of the two runs
+. benches/whole_op.sh
 # The change run's legs follow the controller's mode_q, the steady run's a kit cell held high.
 for case in change steady; do
   legs=$([ $case = change ] && echo mode_q || echo mode_fast)
-  {
-    sed -n 1p benches/mode_change.sp
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    echo ".include ${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    sed -e 1d -e "s#\$ROOT/top/ctrl_cosim.spice#$run/ctrl_cosim.spice#" -e "s#\$ROOT#$root#g" \
-        -e "s#@LEGS@#$legs#" -e "s#@OPERATING_POINT@#$run/$case.ic#" benches/mode_change.sp
-  } > "$run/$case.sp"
+  whole_deck benches/mode_change.sp $case -e "s#@LEGS@#$legs#"
 done
 
 # operating points without bypass, ramp at 0, side by side
-. benches/whole_op.sh
 failed=0
 pids=""
 for case in change steady; do
   whole_op $case '^v\\((xana\\..*|osc_clk|core_ok)\\)$' &
   pids="$pids $!"
 done
-for pid in $pids; do
-  wait $pid || failed=1
-done
+wait_all $pids || failed=1
 
 # transients
 if [ $failed -eq 0 ]; then

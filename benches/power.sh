@@ -1,18 +1,11 @@
 #!/usr/bin/env bash
 # power: the operating point without bypass, then the transient of benches/power.sp clamped on it
 set -u
-root=$PWD
 run=${SIGNOFF_DIR:?}
-{
-  sed -n 1p benches/power.sp
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $SIGNOFF_NETLIST"
-  echo ".include ${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-  sed -e 1d -e "s#\$ROOT#$root#g" -e "s#@OPERATING_POINT@#$run/power.ic#" benches/power.sp
-} > "$run/power.sp"
+. benches/whole_op.sh
+whole_deck benches/power.sp power
 
 # every node of the macro and the controller, so that no flip-flop starts at mid-supply
-. benches/whole_op.sh
 whole_op power '^v\\((xana\\..*|xctl\\..*|osc_clk|core_ok|mode_q|count_mode|valid|count[0-9]+)\\)$' || exit 1
 (cd "$run" && ngspice -b power.sp > power.log 2>&1)
 

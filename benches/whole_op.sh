@@ -1,8 +1,35 @@
-# Operating point of a whole-circuit deck without device bypass, written as .ic lines.
-# Sourced by the whole-circuit benches. With bypass on, the whole circuit's operating point has
+# Shared parts of the whole-circuit benches, sourced by them: their decks, and their operating point
+# without device bypass, written as .ic lines. With bypass on, the whole circuit's operating point has
 # converged to a false state: pg near 0.6 V, core_ok low and tens of mA in the mirror at tt, and the
 # kit-cell controller's flip-flops at mid-supply in the power bench. Without bypass it lands on the
 # running state, and each transient then starts clamped on that state and keeps bypass for its speed.
+
+# whole_deck SOURCE CASE [SED_ARGS...]
+#   writes $run/CASE.sp: the title line of the deck SOURCE, signoff's header and netlist, the kit's
+#   cell library, then SOURCE's body with SED_ARGS applied, the controller's cosimulation wrapper
+#   taken from $run, $ROOT set to the project's root and @OPERATING_POINT@ to $run/CASE.ic
+whole_deck() {
+  local source=$1 case=$2
+  shift 2
+  {
+    sed -n 1p "$source"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".include ${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    sed -e 1d "$@" -e "s#\$ROOT/top/ctrl_cosim.spice#$run/ctrl_cosim.spice#" -e "s#\$ROOT#$PWD#g" \
+        -e "s#@OPERATING_POINT@#$run/$case.ic#" "$source"
+  } > "$run/$case.sp"
+}
+
+# wait_all PID...
+#   waits for each background job and fails when any of them failed
+wait_all() {
+  local pid failed=0
+  for pid in "$@"; do
+    wait "$pid" || failed=1
+  done
+  return $failed
+}
 
 # op_lines KIND RAW NODES
 #   prints ".KIND name=value" (KIND is ic or nodeset) for each node voltage at the first point of the
@@ -25,8 +52,8 @@ op_lines() {
 #   writes $run/CASE.ic from the nodes that match NODES. It fails when the run or its raw file fails,
 #   or when core_ok is under 0.9 VDD there.
 #   In signoff's ngspice set-up the operating point at 105 C from the deck's own .nodeset (taken at
-#   30 C) went from gmin and source stepping into endless transient operating points, and from the
-#   30 C operating point as SEED it converged at once.
+#   30 C) was still in gmin and source stepping and transient operating points after 20 minutes, and
+#   from the 30 C operating point as SEED it converged at once.
 whole_op() {
   local case=$1 nodes=$2 options=${3:-} seed=${4:-}
   {
