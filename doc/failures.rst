@@ -155,6 +155,16 @@ one transient operating point after another for 20 minutes; top_tt now seeds the
 operating points with the whole 30 C one, and the 105 C point then converged at once. The same deck run
 without that set-up converged in 45 s in a scratch run.
 
+Model fit missed at ff_hot with a 2 ns step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The thermal bench's oscillator transients at 0 and 70 C missed the model by 0.64 C at ff_hot in fast
+mode (row osc_model_fit, 0.5 C) in the clean-clone CI run of 781ecca. Gear at 2 ns read the frequency
+0.19 % high there, where the reset pulse is about 2.4 ns, against 0.013 % at 1 ns (scratch runs of
+the deck's circuit). The transients now use 1 ns; ``signoff sim signoff/skotem.toml thermal --corner
+ff_hot`` then gave 0.05 C in 13.2 minutes of one core, and the CI run of c9d8ab4 0.18, 0.25 and
+0.05 C at tt, ss_cold and ff_hot.
+
 Comparator delay not found at ff_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
