@@ -160,8 +160,8 @@ Model fit missed at ff_hot with a 2 ns step
 
 The thermal bench's oscillator transients at 0 and 70 C missed the model by 0.64 C at ff_hot in fast
 mode (row osc_model_fit, 0.5 C) in the clean-clone CI run of 781ecca. Gear at 2 ns read the frequency
-0.19 % high there, where the reset pulse is about 2.4 ns, against 0.013 % at 1 ns (scratch runs of
-the deck's circuit). The transients now use 1 ns; ``signoff sim signoff/skotem.toml thermal --corner
+0.19 % high there, where the reset pulse is about 2.4 ns, while gear at 1 ns agreed with the
+trapezoidal rule at 0.5 ns within 0.013 % (scratch runs of the deck's circuit). The transients now use 1 ns; ``signoff sim signoff/skotem.toml thermal --corner
 ff_hot`` then gave 0.05 C in 13.2 minutes of one core, and the CI run of c9d8ab4 0.18, 0.25 and
 0.05 C at tt, ss_cold and ff_hot.
 
