@@ -1,20 +1,50 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
 
 include mk/rtl.mk
 
-.PHONY: all build cells unit-test conversion cal test crossings
+.PHONY: all build cells layout layout-png unit-test conversion cal test crossings
 
 all: build
 
-build: ctrl-vvp
+build: ctrl-vvp layout build/ptat_core_schematic.spice build/rgc_probe_core.spice
+
+# the drawn blocks, by magic in batch with the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := ptat_core startup out_mirror
+
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+# the committed pictures of the layouts, through KLayout's python module
+PYTHON_EXE ?= python3
+
+layout-png: $(LAYOUTS:%=doc/layout_%.png)
+
+doc/layout_%.png: build/gds/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+# rgc_loop's probe copy, from the core's extracted netlist
+build/rgc_probe_core.spice: build/gds/ptat_core.gds scripts/gen_rgc_probe.py
+	$(SIGNOFF) extract signoff/ptat_core.toml ptat_core
+	$(PYTHON) scripts/gen_rgc_probe.py build/extracted/ptat_core.spice $@
+
+# the mismatch bench's copy of the schematic core, under another name so that no extraction replaces it
+build/ptat_core_schematic.spice: cells/ptat_core.spice
+	@mkdir -p build
+	sed -e 's/^\.subckt ptat_core /.subckt ptat_core_schematic /' -e 's/^\.ends ptat_core$$/.ends ptat_core_schematic/' $< > $@
+	@grep -q '^\.ends ptat_core_schematic$$' $@
+
+build/gds/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/gds/$*.log; exit 1; }
 
 # netlists typed out by scripts
 cells:
 	$(PYTHON) scripts/gen_ptat_core.py
 	$(PYTHON) scripts/gen_out_mirror.py
-	$(PYTHON) scripts/gen_rgc_probe.py
 
 unit-test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'

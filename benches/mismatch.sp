@@ -4,7 +4,9 @@ VDD vdd 0 {vdd}
 VREF vref_src 0 {vref}
 RREF vref_src vref 10k
 
-Xcore vdd 0 pg pc b x y d2 ptat_core
+* the specification judges mismatch on the schematic core, so this is a renamed copy of it (make build)
+.include $ROOT/build/ptat_core_schematic.spice
+Xcore vdd 0 pg pc b x y d2 ptat_core_schematic
 Xstart vdd 0 vref pg pc b x y d2 core_ok startup
 Xmirror vdd 0 pg pc mode_q trim0 trim1 iout ibias out_mirror
 Xcmp vdd 0 ramp vref ibias cmp comparator
@@ -19,18 +21,21 @@ Xbt1 0 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_1
 VRAMP ramp 0 0.45
 VIOUT iout ramp 0
 
+* injector current, through a bench replica
+.include $ROOT/benches/replicas.inc
+Xinject xstart.i1 xstart.i2 vref 0 inject injector_replica
+
 .nodeset v(pg)=1.011 v(pc)=0.5972 v(b)=0.3958 v(x)=0.08372 v(y)=0.08371 v(xcore.s1)=1.591 v(xcore.s2)=1.592
 + v(xcore.q)=0.5989 v(xcore.u)=0.6928 v(xcore.r)=0.856 v(d2)=0.3932 v(xcore.g1)=0.4606 v(xcore.g2)=0.7416 v(xcore.nb)=0.7078
 
 .control
 save i(viout) v(vdd) v(core_ok) v(xstart.psense) v(xstart.nsense) v(xstart.kick) v(xstart.d2_low) v(xstart.xy_off)
-+ @m.xstart.xmi1.msky130_fd_pr__nfet_01v8[id] @m.xstart.xmi3.msky130_fd_pr__nfet_01v8[id]
-+ @m.xcore.xmn7.msky130_fd_pr__nfet_01v8_lvt[id]
++ v(inject) @m.xcore.xmn7.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * the figures of a plot: injector current as a share of I_U (MN7 carries I_U), and the largest distance
 * of a start-up sense node or core_ok from the rail that the running core must give it
 define larger(p, q) (p + (q - p) * (q gt p))
-define inj_share(i1, i3, unit) 100 * (abs(i1) + abs(i3)) / unit
+define inj_share(injected, unit) 100 * injected / unit
 define rail_off(supply, ps, ns, kick, d2, xy, ok) larger(larger(larger(larger(larger(supply - ps, ns), kick), d2), xy), supply - ok)
 
 * two sweeps out from 30 C, where the .nodeset holds, each point starting from its neighbour
@@ -42,7 +47,7 @@ foreach stop -20 105
   end
   dc temp 30 $stop $step
   let current = i(viout)
-  let inject = inj_share(@m.xstart.xmi1.msky130_fd_pr__nfet_01v8[id], @m.xstart.xmi3.msky130_fd_pr__nfet_01v8[id], @m.xcore.xmn7.msky130_fd_pr__nfet_01v8_lvt[id])
+  let inject = inj_share(v(inject), @m.xcore.xmn7.msky130_fd_pr__nfet_01v8_lvt[id])
   let sense = rail_off(v(vdd), v(xstart.psense), v(xstart.nsense), v(xstart.kick), v(xstart.d2_low), v(xstart.xy_off), v(core_ok))
 end
 if length(dc1.current) <> 11 | length(current) <> 16
@@ -82,7 +87,7 @@ foreach point 0 1 2 10 23 24 25
     tran 1u 300u 0 1u
     let last = length(time) - 1
     let settled = i(viout)[last]
-    let settled_inject = inj_share(@m.xstart.xmi1.msky130_fd_pr__nfet_01v8[id], @m.xstart.xmi3.msky130_fd_pr__nfet_01v8[id], @m.xcore.xmn7.msky130_fd_pr__nfet_01v8_lvt[id])[last]
+    let settled_inject = inj_share(v(inject), @m.xcore.xmn7.msky130_fd_pr__nfet_01v8_lvt[id])[last]
     let settled_sense = rail_off(v(vdd), v(xstart.psense), v(xstart.nsense), v(xstart.kick), v(xstart.d2_low), v(xstart.xy_off), v(core_ok))[last]
     set settled_value = "$&settled"
     set inject_value = "$&settled_inject"

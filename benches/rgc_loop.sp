@@ -1,8 +1,8 @@
 rgc_loop: loop gain of the nmos and pmos regulated-cascode loops of the PTAT core, Tian's method
 
-* ptat_core_probe is typed out from cells/ptat_core.spice by make cells. Xref runs the cell itself,
-* and the deck stops without a margin when the two copies respond differently.
-.include $ROOT/benches/rgc_probe_core.spice
+* ptat_core_probe is typed out from the core's extracted netlist by make build. Xref runs the cell
+* itself, and the deck stops without a margin when the two copies respond differently.
+.include $ROOT/build/rgc_probe_core.spice
 
 VDD vdd 0 {vdd}
 VREF vref_src 0 {vref}
@@ -99,7 +99,7 @@ let loop_pmos = (tv * ti - 1) / (tv + ti + 2)
 let f = real(frequency)
 
 if deviation > 1e-3
-  echo "error: ptat_core_probe no longer matches cells/ptat_core.spice"
+  echo "error: ptat_core_probe no longer matches the ptat_core that this run simulates"
   quit 1
 end
 

@@ -14,6 +14,11 @@ Xcmp vdd 0 ramp vref bias cmp comparator
 Xmode vdd 0 0 vdd vdd mode sky130_fd_sc_hd__buf_1
 VIOUT iout ramp 0
 
+* injector and MN7 currents, through bench replicas
+.include $ROOT/benches/replicas.inc
+Xinject xstart.i1 xstart.i2 vref 0 inject injector_replica
+Xunit pg xcore.r d2 0 unit unit_replica
+
 * ramp held at its mid level
 VRAMP ramp 0 0.45
 
@@ -27,8 +32,7 @@ VRAMP ramp 0 0.45
 .ic v(vref)={vref}
 
 .control
-save vdd core_ok i(viout) @m.xstart.xmi1.msky130_fd_pr__nfet_01v8[id] @m.xstart.xmi3.msky130_fd_pr__nfet_01v8[id]
-+ @m.xcore.xmn7.msky130_fd_pr__nfet_01v8_lvt[id]
+save vdd core_ok i(viout) inject unit
 let supply_value = vsupply
 set supply = $&supply_value
 
@@ -41,8 +45,8 @@ tran 1u 300u 0 1u
 let settled = length(time) - 1
 let iref = i(viout)[settled]
 print iref
-let unit = @m.xcore.xmn7.msky130_fd_pr__nfet_01v8_lvt[id][settled]
-let inj_off_pct = 100 * (abs(@m.xstart.xmi1.msky130_fd_pr__nfet_01v8[id][settled]) + abs(@m.xstart.xmi3.msky130_fd_pr__nfet_01v8[id][settled])) / unit
+let unit = v(unit)[settled]
+let inj_off_pct = 100 * v(inject)[settled] / unit
 print inj_off_pct
 set iref_value = $&iref
 set unit_value = $&unit
@@ -64,7 +68,7 @@ tran $&tstep $&tstop 0 $&tmax uic
 let iref = $iref_value
 let unit = $unit_value
 let icore = i(viout)
-let inject = abs(@m.xstart.xmi1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xstart.xmi3.msky130_fd_pr__nfet_01v8[id])
+let inject = v(inject)
 let supply_value = $supply
 let supply_now = v(vdd)
 let ok_now = v(core_ok)

@@ -54,16 +54,19 @@ VIE ioe ramp 0
 * ramp held at its mid level
 VRAMP ramp 0 0.45
 
+* injector and MN7 currents, through bench replicas
+.include $ROOT/benches/replicas.inc
+Xinjectb xstartb.i1 xstartb.i2 vrefb 0 injectb injector_replica
+Xinjecte xstarte.i1 xstarte.i2 vrefe 0 injecte injector_replica
+Xinjectd xstartd.i1 xstartd.i2 vrefd 0 injectd injector_replica
+Xunitd pgd xcored.r d2d 0 unitd unit_replica
+
 * the reference is present before the supply; without these the 10k charges each vref pin at
 * t = 0 of a uic run, and the step lifts the floating inner nodes of the start-up's vref-gated stacks
 .ic v(vrefb)={vref} v(vrefd)={vref} v(vrefe)={vref}
 
 .control
-save vddb vdde vddd okb oke okd i(vib) i(vie) i(vid)
-+ @m.xstartb.xmi1.msky130_fd_pr__nfet_01v8[id] @m.xstartb.xmi3.msky130_fd_pr__nfet_01v8[id]
-+ @m.xstarte.xmi1.msky130_fd_pr__nfet_01v8[id] @m.xstarte.xmi3.msky130_fd_pr__nfet_01v8[id]
-+ @m.xstartd.xmi1.msky130_fd_pr__nfet_01v8[id] @m.xstartd.xmi3.msky130_fd_pr__nfet_01v8[id]
-+ @m.xcored.xmn7.msky130_fd_pr__nfet_01v8_lvt[id]
+save vddb vdde vddd okb oke okd i(vib) i(vie) i(vid) injectb injecte injectd unitd
 
 let supply_value = vsupply
 set supply = $&supply_value
@@ -76,8 +79,8 @@ tran 1u 300u 0 1u
 let settled = length(time) - 1
 let iref = i(vid)[settled]
 print iref
-let unit = @m.xcored.xmn7.msky130_fd_pr__nfet_01v8_lvt[id][settled]
-let inj_off_pct = 100 * (abs(@m.xstartd.xmi1.msky130_fd_pr__nfet_01v8[id][settled]) + abs(@m.xstartd.xmi3.msky130_fd_pr__nfet_01v8[id][settled])) / unit
+let unit = v(unitd)[settled]
+let inj_off_pct = 100 * v(injectd)[settled] / unit
 print inj_off_pct
 set iref_value = $&iref
 set unit_value = $&unit
@@ -90,7 +93,7 @@ tran 200n 650u 0 1u uic
 let iref = $iref_value
 let unit = $unit_value
 let icore = i(vib)
-let inject = abs(@m.xstartb.xmi1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xstartb.xmi3.msky130_fd_pr__nfet_01v8[id])
+let inject = v(injectb)
 let supply_value = $supply
 let supply_now = v(vddb)
 let ok_now = v(okb)
@@ -112,7 +115,7 @@ print inj_peak_ua t_release_us
 let iref = $iref_value
 let unit = $unit_value
 let icore = i(vie)
-let inject = abs(@m.xstarte.xmi1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xstarte.xmi3.msky130_fd_pr__nfet_01v8[id])
+let inject = v(injecte)
 let supply_value = $supply
 let supply_now = v(vdde)
 let ok_now = v(oke)
@@ -135,7 +138,7 @@ tran 200n 650u 0 1u uic
 let iref = $iref_value
 let unit = $unit_value
 let icore = i(vid)
-let inject = abs(@m.xstartd.xmi1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xstartd.xmi3.msky130_fd_pr__nfet_01v8[id])
+let inject = v(injectd)
 let supply_value = $supply
 let supply_now = v(vddd)
 let ok_now = v(okd)

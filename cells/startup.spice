@@ -143,20 +143,11 @@ XMOW4 o3 vref vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.
 * status to the controller
 * okbar rides on vdd through its cap during a fast power-up, so the kit inverter holds core_ok low
 * before any of the sensing has a supply to work with
+* CB is 6 um square because at 4 um okbar's drawn wiring and loads held it at 0.89 of a 0.6 V supply
+* at ss_cold, and core_ok read half high
 XMBN okbar okpre vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMBP okbar okpre vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCB okbar vdd sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCB okbar vdd sky130_fd_pr__cap_mim_m3_1 W=6 L=6
 Xok okbar vss vss vdd vdd core_ok sky130_fd_sc_hd__inv_1
-
-* wire loads
-CWP psense vss 5f
-CWN nsense vss 5f
-CWS supply_ok vss 5f
-CWO okpre vss 5f
-CWK kick vss 5f
-CWL d2_low vss 5f
-CWXY xy_off vss 5f
-CWLB d2_bad vss 5f
-CWXB xy_bad vss 5f
 
 .ends startup

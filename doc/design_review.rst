@@ -176,5 +176,7 @@ built yet.
      - After layout, rgc_loop's probe copy no longer matches the cell and mismatch runs on the
        extracted core.
      - blocks phase margin after layout
-     - Probe typed from the extracted netlist; mismatch on a renamed schematic copy.
-     - Not built yet: no block is drawn.
+     - Probe typed from the extracted netlist by scripts/gen_rgc_probe.py (make build); mismatch on
+       ptat_core_schematic, a renamed copy of the schematic core.
+     - rgc_loop at every corner on the extracted core, with its check of the probe copy against the
+       cell; mismatch, 30 samples.

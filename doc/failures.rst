@@ -285,3 +285,56 @@ Offset copy slowed the dc sweeps
 The thermal bench's unity-feedback copy of the comparator needed gmin stepping at every dc point, and at
 ff_hot and 1.62 V the sweep fell back to a pseudo-transient operating point. The copy is powered only in
 three operating points at the corner's supply.
+
+Layout
+------
+
+The notes below were met while the core, the start-up and the output mirror were drawn and their
+extracted netlists were simulated.
+
+Wire loads stopped LVS
+~~~~~~~~~~~~~~~~~~~~~~
+
+The schematics still held their estimated wire loads, plain capacitors to vss, and LVS refuses ideal
+elements before it compares anything. The estimates were taken out of the three drawn blocks, whose
+wiring now comes from the extraction.
+
+Taps too far from the diffusion
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A guard ring around a large array left inner diffusion more than 15 um from a tap, and Magic's rules
+flagged it (LU.2 and LU.3) in the core and the output mirror. Tap lines now run between the rows inside
+each ring.
+
+core_ok at mid-supply on a fast ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first start-up layout ran every net on a full-width metal2 track to a packed bus of metal3 straps,
+so each net carried 50 to 130 fF. okbar, which the 4 um by 4 um MIM capacitor to vdd holds up while the
+supply ramps, carried 92 fF, 25 fF of it to okpre. At ff_hot on the 1 us and 10 us ramps okbar followed
+the supply at about half its value, and core_ok stood at 0.44 V with vdd at 0.87 V and the current at
+4 % for 36 ns, which the start-up bench counts as core_ok high under half the current. The output
+logic (MOS, MOK, MON, MOL, MOX, MOW1 to MOW4, MBN, MBP, CB and the kit inverter) is now one group with
+okbar a short strap between MBN and MBP, and each net that joins rows has its own strap beside its
+devices. okbar carries 8.5 fF, no other signal net more than 60 fF, and the block's row is met at every
+corner and ramp.
+
+core_ok half high at 0.6 V, ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the whole circuit extracted, startup_hold's copy d read core_ok high under half the current for
+11 ns of its 1 us power-up at ss_cold. At a 0.605 V supply okbar stood at 0.89 of it, the kit
+inverter's transistors were both nearly off, and core_ok floated to 0.32 V. Another 40 fF from okbar
+to vdd in a trial run kept core_ok low, and loading core_ok with the controller's and2_0 did not, so
+CB grew from 4 um to 6 um square in the schematic and the layout.
+
+Injector and MN7 currents lost with the device names
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start-up benches read the injector's current and I_U from the devices MI1, MI3 and MN7 by name,
+which an extracted netlist does not keep. They now read bench replicas of MI2, MI4 and MN7 that copy the
+devices' terminal voltages (benches/replicas.inc). At the operating point the replica of the injector
+reads the same share of I_U as the devices did (1.2116e-5 % at tt on the schematic). During a start
+MI2 and MI4 go on discharging their drains after the kick ends, so the injector reads as off later,
+130 us against 116 us on a 100 us ramp at tt, which lengthens no start-up time there.
+

@@ -108,8 +108,8 @@ core_ok
 
 ``okpre`` is pulled up through two PMOS switches (``brownout`` low and ``kick`` low) against a
 vref-gated sink, and ``brownout``, ``d2_low`` and ``xy_off`` also pull it down directly, so ``core_ok`` falls in a dip before
-the injector's kick reaches the current. ``okbar`` rides on vdd through a 32 fF MIM capacitor during
-a fast power-up, so the kit inverter (sky130_fd_sc_hd__inv_1) holds ``core_ok`` low before any of the
+the injector's kick reaches the current. ``okbar`` rides on vdd through a 6 um by 6 um MIM capacitor (about
+72 fF) during a fast power-up, so the kit inverter (sky130_fd_sc_hd__inv_1) holds ``core_ok`` low before any of the
 sensing has a supply to work with.
 
 Bench

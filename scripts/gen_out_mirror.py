@@ -57,7 +57,7 @@ def netlist():
         lines += [f"XI{select}n {inverted} {select} vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
                   f"XI{select}p {inverted} {select} vdd vdd {PFET} W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"]
 
-    lines += ["", "* wire loads", "CWO iout vss 10f", "CWB ibias vss 5f", "", ".ends out_mirror"]
+    lines += ["", ".ends out_mirror"]
     return "\n".join(lines) + "\n"
 
 

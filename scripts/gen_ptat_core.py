@@ -120,9 +120,7 @@ def netlist(s):
     lines += ladder("XMN4", s["sc2_top"], s["sc2_series"], "g2", "g2", "y", s["sc2_w"], s["sc2_l"])
     lines += ladder("XMN3", s["sc2_bottom"], s["sc2_series"], "y", "g2", "vss", s["sc2_w"], s["sc2_l"])
 
-    lines += ["", "* wire loads",
-              "CWG pg vss 50f", "CWC pc vss 20f", "CWB b vss 30f", "CWX x vss 30f", "CWY y vss 30f",
-              "CWD d2 vss 20f", "CWG2 g2 vss 50f", "", ".ends ptat_core"]
+    lines += ["", ".ends ptat_core"]
     return "\n".join(lines) + "\n"
 
 

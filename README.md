@@ -71,9 +71,12 @@ side by side with the 30 mismatch samples and the other benches.
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command, on PATH. It judges every bench against the
-rows of signoff/skotem.limits.toml at the corners tt, ss_cold and ff_hot. Its last line is the verdict,
-and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending, which CI prints.
+rows of signoff/skotem.limits.toml at the corners tt, ss_cold and ff_hot (signoff/skotem.toml), and
+checks each drawn block's DRC, LVS and extraction with one row on that block (signoff/ptat_core.toml,
+startup.toml and out_mirror.toml, whose corners are in signoff/blocks.corners.toml). Its last line is
+the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in signoff/pending, which CI prints. The tools it runs (ngspice, Magic, netgen, KLayout) must
+be on PATH too.
 
 ## Layout of the repository
 
@@ -81,13 +84,16 @@ signoff/pending, which CI prints.
 |---|---|
 | cells/ | leaf blocks, one subcircuit a file: ptat_core, startup, out_mirror, comparator, osc_reset |
 | top/ | relax_osc, skotem_analog, the controller's cosimulation wrapper and its kit-cell netlist |
+| layout/ | Magic scripts that draw ptat_core, startup and out_mirror with the PDK's device generators |
 | rtl/ | skotem_ctrl.sv and its cosimulation wrapper |
 | benches/ | ngspice decks of the sign-off benches and their measurement scripts |
 | cal/ | fixed calibration curves, made by `make cal` |
-| doc/ | PTAT core, oscillator, controller, design review, design failures |
-| tests/ | unit tests of the measurement scripts, directed RTL tests, planted faults |
+| doc/ | PTAT core, oscillator, controller, layout, design review, design failures, layout pictures |
+| tests/ | unit tests of the measurement and netlist scripts, directed RTL tests, planted faults |
 | crossings/ | the crossing corners and the configuration for runs outside CI |
 
-Targets: `make cells` types out the generated netlists, `make cal` remakes the calibration curve,
+Targets: `make cells` types out the generated netlists, `make layout` draws the three blocks into
+build/gds/ with Magic, `make layout-png` redraws the pictures in doc/ from that GDS with KLayout's Python
+module (`make layout-png PYTHON_EXE=...`), `make cal` remakes the calibration curve,
 `make rtl-test` runs the directed RTL tests, `make ctrl-cells` resynthesises the controller to kit cells,
 and `make -j3 crossings` runs each block's shortest bench at the crossing corners outside CI (doc/crossings.rst).
