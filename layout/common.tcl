@@ -49,6 +49,11 @@ proc vtrack {x y1 y2} { rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2 
 proc ring {kind x1 y1 x2 y2} {
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     if {$kind eq "n"} { sky130::nwell_draw } else { sky130::subconn_guard_draw }
+    ringmetal $x1 $y1 $x2 $y2
+}
+
+# mcon and metal1 over a tap ring that a kit procedure drew as li only
+proc ringmetal {x1 y1 x2 y2} {
     foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
         rect mcon [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
         rect metal1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]

@@ -19,18 +19,6 @@ proc stub {x y1 y2} {
     rect metal2 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.18}] [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.18}]
 }
 
-# mcon and metal1 over a tap ring that a kit procedure drew as li only
-proc ringmetal {x1 y1 x2 y2} {
-    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
-        rect mcon [expr {$a - 0.085}] [expr {$b + 0.3}] [expr {$c + 0.085}] [expr {$d - 0.3}]
-        rect metal1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
-    }
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
-        rect mcon [expr {$a + 0.3}] [expr {$b - 0.085}] [expr {$c - 0.3}] [expr {$d + 0.085}]
-        rect metal1 [expr {$a - 0.115}] [expr {$b - 0.115}] [expr {$c + 0.115}] [expr {$d + 0.115}]
-    }
-}
-
 proc device {type w l} {
     global devices
     set key $type/$w/$l
