@@ -15,7 +15,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# a via1 or via2 cut centred on (x, y), drawn by the kit's procedure with its metal surrounds
+# a via1, via2 or via3 cut centred on (x, y), drawn by the kit's procedure with its metal surrounds
 proc via1 {x y} {
     box values [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
     sky130::via1_draw
@@ -23,6 +23,10 @@ proc via1 {x y} {
 proc via2 {x y} {
     box values [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
     sky130::via2_draw
+}
+proc via3 {x y} {
+    box values [um [expr {$x - 0.16}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.16}]] [um [expr {$y + 0.16}]]
+    sky130::via3_draw
 }
 
 # one transistor from the kit's generator: a single finger, no ring of its own (the array has one),

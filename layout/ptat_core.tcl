@@ -1,10 +1,5 @@
 source layout/common.tcl
 
-proc via3 {x y} {
-    box values [um [expr {$x - 0.16}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.16}]] [um [expr {$y + 0.16}]]
-    sky130::via3_draw
-}
-
 # strip span and gate pad centre, from the unit's centre; the pfet and nfet generators differ here
 proc strip {kind w} {
     set shift [expr {$kind eq "p" ? 0.18 : 0.155}]

@@ -1,10 +1,5 @@
 source layout/common.tcl
 
-proc via3 {x y} {
-    box values [um [expr {$x - 0.16}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.16}]] [um [expr {$y + 0.16}]]
-    sky130::via3_draw
-}
-
 # mcon and via1 stacked on a standard cell's li pin, with metal1 and metal2 kept 0.26 wide in x
 # because the pins of the nand3b sit only 0.46 apart
 proc pinvia {x y} {
