@@ -44,6 +44,8 @@ Xfix vdd_fix 0 vref fix_out fix_bias fix_out comparator
 + v(xstart.ltail)={vdd - 0.5017} v(xstart.lgood)=0.4865 v(xstart.d2_low)=0
 + v(xstart.xtail)={vdd - 0.7549} v(xstart.xgood)=0.387 v(xstart.xy_off)=0.04
 + v(xstart.d2_okn)={vdd} v(xstart.d2_bad)=0 v(xstart.xy_okn)={vdd} v(xstart.xy_bad)=0
++ v(xstart.okbar)=0 v(xstart.okpre)={vdd} v(xstart.psense)={vdd} v(xstart.kick)=0
++ v(xstart.supply_ok)={vdd} v(xstart.nsense)=0 v(core_ok)={vdd}
 .ic v(ramp)=0
 
 .option trtol=1 method=gear noinit itl1=300 itl2=200

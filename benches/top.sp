@@ -25,9 +25,15 @@ Xctl vdd 0 clk_ref rst_n mode core_ok osc_clk mode_q count_mode valid
 .nodeset v(xana.pg)={vdd - 0.81} v(xana.pc)={vdd - 1.20} v(xana.b)=0.41 v(xana.x)=0.084 v(xana.y)=0.084
 + v(xana.xcore.s1)={vdd - 0.21} v(xana.xcore.s2)={vdd - 0.21} v(xana.xcore.q)={vdd - 1.20} v(xana.xcore.u)={vdd - 1.11}
 + v(xana.xcore.g1)=0.46 v(xana.xcore.g2)=0.74 v(xana.xcore.nb)=0.65 v(xana.d2)=0.41 v(xana.xcore.r)=0.87
++ v(xana.xstart.okbar)=0 v(xana.xstart.okpre)={vdd} v(xana.xstart.psense)={vdd} v(xana.xstart.kick)=0
++ v(xana.xstart.supply_ok)={vdd} v(xana.xstart.nsense)=0 v(core_ok)={vdd}
 .ic v(ramp)=0
 
 * device bypass for run time; the count and the edges see the same oscillator
+* The transient starts clamped on the operating point that benches/whole_op.sh finds without bypass
+* (benches/top.sh). With bypass the operating point of the extracted blocks was a false state at tt:
+* pg near 0.6 V, core_ok and the controller's inputs at mid-supply, and a count of 0.
+.include @OPERATING_POINT@
 .option trtol=1 bypass=1
 .csparam vsupply = {vdd}
 

@@ -39,7 +39,9 @@ set num_threads=1
 save v(valid) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
 + v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)
 option temp = @CELSIUS@
-tran 10n 270u 0 10n
+* a 2 ns largest step: with 10 ns the 105 C conversion on the extracted blocks counted 756 edges against
+* 730 at 2 ns (the reset pulse is about 2.4 ns there), a reading 19 C high
+tran 2n 270u 0 2n
 let supply_value = vsupply
 let half = supply_value / 2
 let t_valid = 1
