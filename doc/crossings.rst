@@ -7,7 +7,8 @@ supply, and the MIM capacitor at its high and low corners with typical transisto
 crossings/skotem_crossings.toml, and ``make -j3 crossings`` runs every bench at every one of them into
 build/crossings/ (``--samples 0``, so the mismatch rows are left to the sign-off run). The figures below
 come from those runs on the schematic of the re-sized core, the start-up with four tests in core_ok, the
-output mirror and the oscillator.
+output mirror and the oscillator. They were not run again after the core, the start-up and the output
+mirror were drawn, so none of them is from the extracted blocks.
 
 =========== ======= ====== ====== =============
 Corner      Process Supply Temp   MIM capacitor

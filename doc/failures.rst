@@ -338,3 +338,30 @@ reads the same share of I_U as the devices did (1.2116e-5 % at tt on the schemat
 MI2 and MI4 go on discharging their drains after the kick ends, so the injector reads as off later,
 130 us against 116 us on a 100 us ramp at tt, which lengthens no start-up time there.
 
+Whole-circuit operating points on the extracted blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the first clean-clone CI run with the extracted blocks (commit fa92f9a) three benches lost their
+operating point. thermal's first operating point at tt did not converge, and the run stopped, because
+the deck's .nodeset left the start-up's logic free. It now also sets okbar, okpre, psense, kick,
+supply_ok, nsense and core_ok at their running levels. top's operating point at tt, taken with device
+bypass, was the false state that benches/whole_op.sh describes (pg at 0.60 V, core_ok and the
+controller's reset and mode inputs near 0.84 V), and the controller returned the fault code. The same
+state at ss_cold happened to recover in time. top now runs as benches/top.sh: the operating point
+without bypass, then the transient clamped on it with bypass, as top_tt, power and mode_change do.
+
+Whole-circuit conversion at 105 C read 19 C high
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the same run top_tt counted 549, 621 and 756 edges at -20, 30 and 105 C, and read 123.9 C at
+105 C. The thermal bench's frequencies on the same extracted blocks give 544, 611 and 713 edges, so
+the 105 C conversion alone was 6 % fast. The transient's 10 ns largest step is long beside the
+2.4 ns reset pulse of fast mode at 105 C, and a rerun of that conversion with a 2 ns step counted 730.
+top_tt's conversions now use 2 ns, but in the clean-clone CI run of d12c675 they counted 558, 614 and
+730, and the row is still missed: the readings are 8.7 C high at -20 C and 8.5 C high at 105 C. This
+time the 30 C conversion is the one about 2 % off the other two and the thermal bench. Each
+conversion runs with device bypass, which already moved single frequencies by up to 0.7 % on the
+schematic (Frequency jitter from device bypass), and on the extracted blocks one conversion in three
+lands 2 to 6 % off. The next step is the conversions without bypass, with the gear method, within
+the bench's time. The row stays missed until then.
+

@@ -32,6 +32,8 @@ PTAT core
 
 .. image:: layout_ptat_core.png
 
+The figures of each block come from its own configuration in the clean-clone CI run of d12c675.
+
 The core covers 65,445 um2 (goal 0.05 mm2) and carries 4,893 fF of wiring, of which 2,391 fF is on vss
 and 2,144 fF on vdd. Of the signal nets pg and g2 carry about 590 fF, g1 385 fF and x 372 fF, which is
 small beside their device capacitance.
@@ -143,7 +145,35 @@ joins the F1 leg, and LVS of out_mirror fails. It is entered as a fault of signo
 Rows after extraction
 ---------------------
 
-The extraction adds wiring capacitance and no device, so the dc rows (line sensitivity, the error
-after calibration from the dc sweeps, mismatch) read the same on the schematic and on the extracted
-blocks. The rows that depend on timing can move: start-up and settling, phase margin, and the
-oscillator's frequency through the wiring on iout.
+The extraction adds wiring capacitance and no device, so the dc figures (line sensitivity, the dc
+sweeps of I_U) read the same on the schematic and on the extracted blocks. The table compares the
+clean-clone CI run of c9d8ab4 (schematic, estimated wire loads) with that of d12c675 (extracted core,
+start-up and output mirror; comparator, reset switch and kit cells from their netlists).
+
+=============================================  ===============  ================
+Row (worst corner)                             Schematic        Extracted
+=============================================  ===============  ================
+Start-up on a ramp (us)                        139.9            144.6
+Start-up at a steady supply, dip (us)          148.8            154.4
+Settling after core_ok (us)                    55.3             50.8
+RGC phase margin, least (deg)                  61.7             58.1
+Precise-mode frequency, tt (MHz)               1.336            1.284
+Precise-mode frequency, ss_cold (MHz)          1.045            1.008
+Reset ratio, least                             17.4             16.1
+Error after calibration, ss_cold (C)           -2.76 to 0.32    -2.15 to 0.32
+Least fast / precise slope, ss_cold (kHz/C)    4.66 / 2.43      4.58 / 2.35
+Model fit, worst (C)                           0.25             -0.32
+Start-up, 30 mismatch samples (us)             96.7 to 116.7    103.5 to 136.3
+Whole-circuit reading, -20 / 105 C (C)         -0.44 / -1.31    8.71 / 8.48
+=============================================  ===============  ================
+
+The core's nodes carry hundreds of fF of wiring beside their device capacitance, and r and q carry
+more than the schematic's estimate, so the phase margin fell by 3.6 degrees and the start-up rows
+moved by a few percent. The wiring on iout adds to the ramp's capacitance, so the oscillator runs
+about 4 % slower, and the calibration curve (cal/thermal_tt.csv) was taken again from the thermal
+bench at tt on the extracted blocks, which moved the error after calibration at the other corners.
+The start-up benches also read the injector through a bench replica now, which reads it as off later.
+The 30 mismatch samples draw the extracted start-up and mirror in another order of devices, and the
+startup_mismatch spread moved with them; the cause of that move was not looked into further. The
+whole-circuit reading is missed on the extracted blocks (design failures, Whole-circuit conversion at
+105 C read 19 C high).

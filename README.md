@@ -20,36 +20,42 @@ and maps the ratio through one fixed curve per mode (cal/thermal_tt.csv).
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from the report and run folders of a
-`.ci/run` on a clean clone of commit c9d8ab4 (2538 s, SIGNOFF OPEN: 23 of 34 spec items passed, and
-the 11 others are the model, logic-bench and flow rows listed in signoff/pending). The planted fault
-was caught.
+The figures are from the report and run folders of a `.ci/run` on a clean clone of commit d12c675
+(3278 s, SIGNOFF FAIL on signoff/skotem.toml: 22 of 34 spec items passed). The PTAT core, the start-up
+and the output mirror are simulated from their extracted layouts (C only), the comparator, the reset
+switch and the kit cells from their netlists; the mismatch rows use a renamed copy of the schematic
+core. Eleven of the failed items are the model, logic-bench and flow rows listed in signoff/pending.
+The twelfth is the whole-circuit reading, missed on the extracted blocks (doc/failures.rst). Both
+planted faults of skotem.toml and out_mirror.toml were caught, and the three drawn blocks pass DRC,
+LVS and their own rows (doc/layout.rst).
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
 | Line sensitivity (%/V) | +-1 | 0.010 | 0.011 | 0.009 | signoff run, linesens |
-| RGC phase margin, least of both loops (deg) | >= 45 | 64.0 | 65.6 | 61.7 | signoff run, rgc_loop |
-| Start-up on a ramp, worst of 1 us to 1 ms (us) | <= 200 | 106.2 | 139.9 | 75.5 | signoff run, startup |
-| Start-up at a steady supply and after a dip (us) | <= 200 | 108.8 | 148.8 | 67.2 | signoff run, startup_hold |
-| Settling to 0.1 % after core_ok (us) | <= 64 | 35.0 | 55.3 | 41.3 | signoff run, startup_hold |
-| p of I_U(T) | | 0.725 | 0.711 | 0.741 | signoff run, thermal |
-| Least local slope, fast / precise (kHz/C) | >= 4 / >= 2 | 5.46 / 2.82 | 4.66 / 2.43 | 6.24 / 3.28 | signoff run, thermal |
-| Error after calibration (C) | +-3 | -0.04 to 0.18 | -2.76 to 0.32 | -1.29 to 1.40 | signoff run, thermal |
-| Oscillator transients against the model (C) | +-0.5 | 0.18 | 0.25 | 0.05 | signoff run, thermal |
-| Precise-mode frequency (MHz) | >= 0.65 | 1.336 | 1.045 | 1.784 | signoff run, osc_block |
-| Reset pulse over the switch's time constant, least | >= 10 | 17.4 | 18.5 | 20.0 | signoff run, osc_block |
+| RGC phase margin, least of both loops (deg) | >= 45 | 60.3 | 62.1 | 58.1 | signoff run, rgc_loop |
+| Start-up on a ramp, worst of 1 us to 1 ms (us) | <= 200 | 112.9 | 144.6 | 82.5 | signoff run, startup |
+| Start-up at a steady supply and after a dip (us) | <= 200 | 111.2 | 154.4 | 72.4 | signoff run, startup_hold |
+| Settling to 0.1 % after core_ok (us) | <= 64 | 44.1 | 50.8 | 43.3 | signoff run, startup_hold |
+| Least local slope, fast / precise (kHz/C) | >= 4 / >= 2 | 5.31 / 2.72 | 4.58 / 2.35 | 6.12 / 3.14 | signoff run, thermal |
+| Error after calibration (C) | +-3 | -0.32 to 0.05 | -2.15 to 0.32 | -1.23 to 1.39 | signoff run, thermal |
+| Oscillator transients against the model (C) | +-0.5 | -0.32 | -0.25 | -0.27 | signoff run, thermal |
+| Precise-mode frequency (MHz) | >= 0.65 | 1.284 | 1.008 | 1.704 | signoff run, osc_block |
+| Reset pulse over the switch's time constant, least | >= 10 | 17.2 | 18.1 | 16.1 | signoff run, osc_block |
 | Leakage onto the ramp (% of the precise current) | <= 0.05 | 0.0038 | 0.0038 | 0.024 | signoff run, osc_block |
-| Mismatch, 3 sigma at -20 / 105 C (C) | +-4 | 2.68 / 2.43 | | | signoff run, mismatch, 30 samples |
-| Start-up on a 1 us ramp, 30 mismatch samples (us) | <= 200 | 96.7 to 116.7 | | | signoff run, startup |
-| Power, fast mode, logic included (uW) | <= 60 | 29.5 | | | signoff run, power |
-| Count against osc_clk edges (LSB) | <= 1.5 | 0 (645 counts) | 1 (517) | 0 (857) | signoff run, top |
-| Reading at -20 / 105 C, whole circuit (C) | +-4 | -0.44 / -1.31 (576, 648, 752 counts) | | | signoff run, top_tt |
-| First fast count after a mode change (LSB) | +-1 | 0 (637 counts) | | | signoff run, mode_change |
+| Mismatch, 3 sigma at -20 / 105 C (C) | +-4 | -2.62 / 2.43 | | | signoff run, mismatch, 30 samples |
+| Start-up on a 1 us ramp, 30 mismatch samples (us) | <= 200 | 103.5 to 136.3 | | | signoff run, startup |
+| Power, fast mode, logic included (uW) | <= 60 | 29.7 | | | signoff run, power |
+| Count against osc_clk edges (LSB) | <= 1.5 | 0 (621 counts) | 0 (492) | 0 (858) | signoff run, top |
+| Reading at -20 / 105 C, whole circuit (C) | +-4 | 8.71 / 8.48, missed (558, 614, 730 counts) | | | signoff run, top_tt |
+| First fast count after a mode change (LSB) | +-1 | 0 | | | signoff run, mode_change |
+| Fast-to-precise current ratio of the drawn mirror | 1.990 to 2.010 | 2.000 | 2.000 | 2.000 | signoff run of out_mirror.toml |
+| Start-up through the drawn start-up block (us) | <= 200 | | 139.4 | | signoff run of startup.toml, worst |
+| Line sensitivity of the drawn core (%/V) | +-1 | | 0.011 | | signoff run of ptat_core.toml, worst |
 
-The PTAT core holds 687 MOS units and 25,400 um2 of gate. Blank cells were not run for this table. The
-model, logic bench and flow rows are not built yet. The crossing corners (slow and hot, fast and cold,
-fast and hot at 1.62 V, the MIM capacitor high and low) were run outside CI and are in
-doc/crossings.rst.
+The drawn core covers 65,445 um2, the start-up 34,456 um2 and the output mirror 17,476 um2. Blank
+cells were not run for this table or are given as the worst corner. The crossing corners (slow and
+hot, fast and cold, fast and hot at 1.62 V, the MIM capacitor high and low) were run outside CI on the
+schematic and are in doc/crossings.rst.
 
 ## Fresh machine
 
@@ -63,10 +69,10 @@ Pass the tests (unit tests, directed RTL tests, then `signoff run` on every conf
 
 `make test` is the same test command without the tool checks and installs of `.ci/run`.
 
-CI passed on c9d8ab4 in 2538 s on 8 cores (SIGNOFF OPEN). That is over its 30-minute aim, and the
-case is listed in signoff/pending: nine whole-circuit transients (top at three corners, top_tt at three
-temperatures, the two mode-change runs and the power bench) each ran for 13 to 26 minutes in that run,
-side by side with the 30 mismatch samples and the other benches.
+CI ran on d12c675 in 3278 s on 8 cores and failed on the whole-circuit reading. That is over its
+30-minute aim, and the case is listed in signoff/pending: nine whole-circuit transients (top at three
+corners, top_tt at three temperatures, the two mode-change runs and the power bench) each run for
+tens of minutes, side by side with the 30 mismatch samples and the other benches.
 
 ## Sign-off
 
