@@ -212,7 +212,7 @@ proc kit {cell width x y} {
 }
 
 # mim with its top plate led out on metal4 to a via stack down to metal2 at the returned point
-# The kit's bottom-plate contact strip sits on the east side, so the lead goes west or south, and
+# The kit's bottom-plate contact strip sits on the east side, so the top-plate wire goes west or south, and
 # it ends 1.4 um clear of the bottom plate to meet the spacing of unrelated metal3 to the cap.
 proc mim {w l x y side} {
     place [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l] $x $y
