@@ -33,9 +33,6 @@ fi
 
 # figures, 1e6 for any failure
 # The bisection on edge numbers past the last edge fails its measure by design.
-figure() {
-  sed -n "s/^$2 = \([0-9.e+-]*\)$/\1/p" "$run/$1.log" 2>/dev/null | tail -n 1
-}
 for case in change steady; do
   log="$run/$case.log"
   if [ $failed -eq 0 ] && { [ ! -f "$log" ] || grep "^Error" "$log" | grep -vq "^Error: measure" \

@@ -9,12 +9,9 @@ whole_deck benches/power.sp power
 whole_op power '^v\\((xana\\..*|xctl\\..*|osc_clk|core_ok|mode_q|count_mode|valid|count[0-9]+)\\)$' || exit 1
 (cd "$run" && ngspice -b power.sp > power.log 2>&1)
 
-figure() {
-  sed -n "s/^$1 = \([0-9.e+-]*\)$/\1/p" "$run/power.log" | tail -n 1
-}
-if grep -q "^Error\|simulation(s) aborted" "$run/power.log" || [ -z "$(figure p_uw)" ]; then
+if grep -q "^Error\|simulation(s) aborted" "$run/power.log" || [ -z "$(figure power p_uw)" ]; then
   echo "power run failed, see $run/power.log" >&2
   exit 1
 fi
-echo "stretch_us = $(figure stretch_us)"
-echo "p_uw = $(figure p_uw)"
+echo "stretch_us = $(figure power stretch_us)"
+echo "p_uw = $(figure power p_uw)"

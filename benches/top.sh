@@ -11,13 +11,10 @@ whole_op conversion '^v\\((xana\\..*|osc_clk|core_ok)\\)$' || exit 1
 
 # a failed edge search is expected where an edge is missing, so only an aborted run or a missing
 # count stops the bench
-figure() {
-  sed -n "s/^$1 = \([0-9.e+-]*\)$/\1/p" "$run/conversion.log" | tail -n 1
-}
-if grep -q "simulation(s) aborted" "$run/conversion.log" || [ -z "$(figure count_err_lsb)" ]; then
+if grep -q "simulation(s) aborted" "$run/conversion.log" || [ -z "$(figure conversion count_err_lsb)" ]; then
   echo "conversion failed, see $run/conversion.log" >&2
   exit 1
 fi
 for name in count edges window_us count_err_lsb; do
-  echo "$name = $(figure $name)"
+  echo "$name = $(figure conversion $name)"
 done

@@ -21,6 +21,12 @@ whole_deck() {
   } > "$run/$case.sp"
 }
 
+# figure CASE NAME
+#   prints the last value that $run/CASE.log printed as "NAME = value", or nothing
+figure() {
+  sed -n "s/^$2 = \([0-9.e+-]*\)$/\1/p" "$run/$1.log" 2>/dev/null | tail -n 1
+}
+
 # wait_all PID...
 #   waits for each background job and fails when any of them failed
 wait_all() {
