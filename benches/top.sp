@@ -29,15 +29,19 @@ Xctl vdd 0 clk_ref rst_n mode core_ok osc_clk mode_q count_mode valid
 + v(xana.xstart.supply_ok)={vdd} v(xana.xstart.nsense)=0 v(core_ok)={vdd}
 .ic v(ramp)=0
 
-* device bypass for run time; the count and the edges see the same oscillator
 * The transient starts clamped on the operating point that benches/whole_op.sh finds without bypass
 * (benches/top.sh). With bypass the operating point of the extracted blocks was a false state at tt:
 * pg near 0.6 V, core_ok and the controller's inputs at mid-supply, and a count of 0.
 .include @OPERATING_POINT@
-.option trtol=1 bypass=1
+* device bypass at reltol 1e-5, gear integration, as in benches/mode_change.sp and
+* benches/top_tt_conversion.sp: at the default reltol the bypassed core wandered, and the count read up
+* to 4.6 % above the same deck at these settings (ff_hot, extracted blocks)
+.option method=gear reltol=1e-5 trtol=1000 bypass=1
 .csparam vsupply = {vdd}
 
 .control
+set num_threads=1
+set xtrtol=1000
 save v(valid) v(gate) v(osc_clk) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
 + v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)
 tran 10n 270u 0 10n

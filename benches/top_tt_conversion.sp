@@ -28,20 +28,23 @@ Xctl vdd 0 clk_ref rst_n mode core_ok osc_clk mode_q count_mode valid
 .ic v(ramp)=0
 .include @OPERATING_POINT@
 
-* device bypass for run time; it raises the frequency by about 1 %, which the ratio to 30 C cancels
 * The transient starts clamped on the operating point that benches/whole_op.sh finds without bypass.
-.option trtol=1 bypass=1
+* device bypass at reltol 1e-5, gear integration, as in benches/mode_change.sp
+* With bypass at the default reltol and the trapezoidal rule, one conversion in three on the extracted
+* blocks landed 2 to 6 % off the thermal bench's frequency, so a calibrated reading missed by up to 19 C.
+* At reltol 1e-5 trtol rises to 1000, a step control of 10 at the default, and xtrtol keeps it against
+* the cosimulation's A devices.
+.option method=gear reltol=1e-5 trtol=1000 bypass=1
 .csparam vsupply = {vdd}
 
 .option klu
 .control
 set num_threads=1
+set xtrtol=1000
 save v(valid) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
 + v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)
 option temp = @CELSIUS@
-* a 2 ns largest step: with 10 ns the 105 C conversion on the extracted blocks counted 756 edges against
-* 730 at 2 ns (the reset pulse is about 2.4 ns there), a reading 19 C high
-tran 2n 270u 0 2n
+tran 10n 270u 0 10n
 let supply_value = vsupply
 let half = supply_value / 2
 let t_valid = 1

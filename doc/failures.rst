@@ -362,6 +362,15 @@ top_tt's conversions now use 2 ns, but in the clean-clone CI run of d12c675 they
 time the 30 C conversion is the one about 2 % off the other two and the thermal bench. Each
 conversion runs with device bypass, which already moved single frequencies by up to 0.7 % on the
 schematic (Frequency jitter from device bypass), and on the extracted blocks one conversion in three
-lands 2 to 6 % off. The next step is the conversions without bypass, with the gear method, within
-the bench's time. The row stays missed until then.
+lands 2 to 6 % off.
+
+Fix: the conversions now run with the mode-change bench's settings, gear integration with device
+bypass at a reltol of 1e-5 (trtol and xtrtol at 1000), at a 10 ns largest step. Scratch runs of the
+three conversion decks of that CI run, changed only in those settings, counted 546, 615 and 717 and
+read -0.89 C at -20 C and +0.09 C at 105 C, in 24 to 26 minutes each with ten runs on the eight cores.
+The same decks without bypass (trapezoidal, trtol 1, 10 ns) counted 543, 612 and 713 (-1.14 and
+-0.21 C) but took 51 to 57 minutes each. In 14 us of precise mode at 105 C the period with bypass at
+the default reltol spread from 656 to 669 ns, against 667.10 to 667.17 ns without bypass, at a 1 ns
+gear step or a 10 ns trapezoidal one; over 81 us of fast mode without bypass the frequency was
+2.96864 MHz, against 2.96977 MHz from the thermal bench.
 

@@ -429,9 +429,9 @@ gear, at 2 ns at first and now at 1 ns, since gear at 2 ns still read 0.19 %
 high in fast mode at ff_hot (see Accuracy at the corners). These comparisons are scratch runs of the thermal testbench's
 circuit (schematic). At p = 0.7, 0.1 % is 0.4 C.
 
-The whole-circuit benches top, top_tt and power keep a 10 ns step and set
-``bypass=1`` at the default tolerance for speed, which lets ngspice skip devices whose
-terminal voltages have not moved. It raises the oscillator frequency and adds
+The whole-circuit benches top, top_tt and power keep a 10 ns step. ngspice's
+device bypass lets it skip devices whose terminal voltages have not moved.
+At the default tolerance it raises the oscillator frequency and adds
 period-to-period jitter. At tt the three top_tt counts were 452, 645 and 885
 with bypass against 448, 639 and 877 without it (0.9 %), and the calibrated
 readings moved by less than 0.06 C, because they are ratios to the 30 C count.
@@ -439,13 +439,20 @@ top at ss_cold counted 368 edges with bypass against 361 without it (1.9 %).
 These counts are from the first-cut core. Bypass also moved the frequency by
 up to 0.7 % from one block of 25 periods to the next in a whole-circuit run at
 tt, against 0.05 % without it, and by up to 2 % on the re-sized core, so the
-mode-change bench sets its own tighter bypass tolerance (see below). With
+mode-change bench sets its own tighter bypass tolerance (see below). On the
+extracted blocks one top_tt conversion in three landed 2 to 6 % off the
+thermal bench's frequency at the default tolerance (design failures,
+Whole-circuit conversion at 105 C read 19 C high), so top_tt and top now use
+the mode-change bench's settings as well; power keeps bypass at the default
+tolerance, since its row is an average supply current with a wide margin.
+In scratch runs of top's decks from the clean-clone CI run of d12c675 (extracted
+blocks) those settings counted 615, 482 and 820 edges at tt, ss_cold and ff_hot,
+against 621, 492 and 858 at the default tolerance, each with the count equal to
+its edges. With
 bypass the operating point of the whole circuit converged to false states
-(design failures, Whole-circuit benches on a false operating point), so top_tt,
-power and the mode-change bench take it without bypass (``benches/whole_op.sh``)
-and start their transients clamped on it; top keeps its own operating point,
-which met its row at all three corners in the clean-clone CI runs of the
-re-sized design.
+(design failures, Whole-circuit benches on a false operating point), so top,
+top_tt, power and the mode-change bench take it without bypass
+(``benches/whole_op.sh``) and start their transients clamped on it.
 
 Mode change
 -----------
