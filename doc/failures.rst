@@ -372,5 +372,6 @@ The same decks without bypass (trapezoidal, trtol 1, 10 ns) counted 543, 612 and
 -0.21 C) but took 51 to 57 minutes each. In 14 us of precise mode at 105 C the period with bypass at
 the default reltol spread from 656 to 669 ns, against 667.10 to 667.17 ns without bypass, at a 1 ns
 gear step or a 10 ns trapezoidal one; over 81 us of fast mode without bypass the frequency was
-2.96864 MHz, against 2.96977 MHz from the thermal bench.
+2.96864 MHz, against 2.96977 MHz from the thermal bench. In the clean-clone CI run of ced5b93 the
+conversions counted the same 546, 615 and 717, and the row is met.
 

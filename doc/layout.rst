@@ -32,7 +32,8 @@ PTAT core
 
 .. image:: layout_ptat_core.png
 
-The figures of each block come from its own configuration in the clean-clone CI run of d12c675.
+The figures of each block come from its own configuration in the clean-clone CI run of ced5b93; the
+run of d12c675 gave the same areas and wiring.
 
 The core covers 65,445 um2 (goal 0.05 mm2) and carries 4,893 fF of wiring, of which 2,391 fF is on vss
 and 2,144 fF on vdd. Of the signal nets pg and g2 carry about 590 fF, g1 385 fF and x 372 fF, which is
@@ -147,8 +148,10 @@ Rows after extraction
 
 The extraction adds wiring capacitance and no device, so the dc figures (line sensitivity, the dc
 sweeps of I_U) read the same on the schematic and on the extracted blocks. The table compares the
-clean-clone CI run of c9d8ab4 (schematic, estimated wire loads) with that of d12c675 (extracted core,
-start-up and output mirror; comparator, reset switch and kit cells from their netlists).
+clean-clone CI run of c9d8ab4 (schematic, estimated wire loads) with that of ced5b93 (extracted core,
+start-up and output mirror; comparator, reset switch and kit cells from their netlists). Every figure
+in the extracted column except the whole-circuit reading reads the same in the earlier clean-clone run
+of d12c675, on the same blocks.
 
 =============================================  ===============  ================
 Row (worst corner)                             Schematic        Extracted
@@ -164,7 +167,7 @@ Error after calibration, ss_cold (C)           -2.76 to 0.32    -2.15 to 0.32
 Least fast / precise slope, ss_cold (kHz/C)    4.66 / 2.43      4.58 / 2.35
 Model fit, worst (C)                           0.25             -0.32
 Start-up, 30 mismatch samples (us)             96.7 to 116.7    103.5 to 136.3
-Whole-circuit reading, -20 / 105 C (C)         -0.44 / -1.31    8.71 / 8.48
+Whole-circuit reading, -20 / 105 C (C)         -0.44 / -1.31    -0.89 / 0.09
 =============================================  ===============  ================
 
 The core's nodes carry hundreds of fF of wiring beside their device capacitance, and r and q carry
@@ -174,6 +177,7 @@ about 4 % slower, and the calibration curve (cal/thermal_tt.csv) was taken again
 bench at tt on the extracted blocks, which moved the error after calibration at the other corners.
 The start-up benches also read the injector through a bench replica now, which reads it as off later.
 The 30 mismatch samples draw the extracted start-up and mirror in another order of devices, and the
-startup_mismatch spread moved with them; the cause of that move was not looked into further. The
-whole-circuit reading is missed on the extracted blocks (design failures, Whole-circuit conversion at
-105 C read 19 C high).
+startup_mismatch spread moved with them; the cause of that move was not looked into further. In
+the run of d12c675 the whole-circuit reading was missed on the extracted blocks (8.71 / 8.48 C), with
+device bypass at the default tolerance; top_tt and top now run with the mode-change bench's tighter
+bypass and gear integration (design failures, Whole-circuit conversion at 105 C read 19 C high).

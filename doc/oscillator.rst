@@ -448,7 +448,7 @@ tolerance, since its row is an average supply current with a wide margin.
 In scratch runs of top's decks from the clean-clone CI run of d12c675 (extracted
 blocks) those settings counted 615, 482 and 820 edges at tt, ss_cold and ff_hot,
 against 621, 492 and 858 at the default tolerance, each with the count equal to
-its edges. With
+its edges; the clean-clone CI run of ced5b93 counted the same 615, 482 and 820. With
 bypass the operating point of the whole circuit converged to false states
 (design failures, Whole-circuit benches on a false operating point), so top,
 top_tt, power and the mode-change bench take it without bypass

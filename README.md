@@ -20,14 +20,13 @@ and maps the ratio through one fixed curve per mode (cal/thermal_tt.csv).
 
 ## Results
 
-The figures are from the report and run folders of a `.ci/run` on a clean clone of commit d12c675
-(3278 s, SIGNOFF FAIL on signoff/skotem.toml: 22 of 34 spec items passed). The PTAT core, the start-up
-and the output mirror are simulated from their extracted layouts (C only), the comparator, the reset
-switch and the kit cells from their netlists; the mismatch rows use a renamed copy of the schematic
-core. Eleven of the failed items are the model, logic-bench and flow rows listed in signoff/pending.
-The twelfth is the whole-circuit reading, missed on the extracted blocks (doc/failures.rst). Both
-planted faults of skotem.toml and out_mirror.toml were caught, and the three drawn blocks pass DRC,
-LVS and their own rows (doc/layout.rst).
+The figures are from the report and run folders of a `.ci/run` on a clean clone of commit ced5b93
+(3455 s, "6 passed, 0 failed"; SIGNOFF OPEN on signoff/skotem.toml: 23 of 34 spec items passed). The
+PTAT core, the start-up and the output mirror are simulated from their extracted layouts (C only), the
+comparator, the reset switch and the kit cells from their netlists; the mismatch rows use a renamed
+copy of the schematic core. The eleven items that did not pass are the model, logic-bench and flow
+rows listed in signoff/pending. Both planted faults of skotem.toml and out_mirror.toml were caught,
+and the three drawn blocks pass DRC, LVS and their own rows (doc/layout.rst).
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
@@ -45,8 +44,8 @@ LVS and their own rows (doc/layout.rst).
 | Mismatch, 3 sigma at -20 / 105 C (C) | +-4 | -2.62 / 2.43 | | | signoff run, mismatch, 30 samples |
 | Start-up on a 1 us ramp, 30 mismatch samples (us) | <= 200 | 103.5 to 136.3 | | | signoff run, startup |
 | Power, fast mode, logic included (uW) | <= 60 | 29.7 | | | signoff run, power |
-| Count against osc_clk edges (LSB) | <= 1.5 | 0 (621 counts) | 0 (492) | 0 (858) | signoff run, top |
-| Reading at -20 / 105 C, whole circuit (C) | +-4 | 8.71 / 8.48, missed (558, 614, 730 counts) | | | signoff run, top_tt |
+| Count against osc_clk edges (LSB) | <= 1.5 | 0 (615 counts) | 0 (482) | 0 (820) | signoff run, top |
+| Reading at -20 / 105 C, whole circuit (C) | +-4 | -0.89 / 0.09 (546, 615, 717 counts) | | | signoff run, top_tt |
 | First fast count after a mode change (LSB) | +-1 | 0 | | | signoff run, mode_change |
 | Fast-to-precise current ratio of the drawn mirror | 1.990 to 2.010 | 2.000 | 2.000 | 2.000 | signoff run of out_mirror.toml |
 | Start-up through the drawn start-up block (us) | <= 200 | | 139.4 | | signoff run of startup.toml, worst |
@@ -54,8 +53,8 @@ LVS and their own rows (doc/layout.rst).
 
 The drawn core covers 65,445 um2, the start-up 34,456 um2 and the output mirror 17,476 um2. Blank
 cells were not run for this table or are given as the worst corner. The crossing corners (slow and
-hot, fast and cold, fast and hot at 1.62 V, the MIM capacitor high and low) were run outside CI on the
-schematic and are in doc/crossings.rst.
+hot, fast and cold, fast and hot at 1.62 V, the MIM capacitor high and low) were run outside CI with
+the extracted blocks, and every row was met there (doc/crossings.rst).
 
 ## Fresh machine
 
@@ -69,10 +68,10 @@ Pass the tests (unit tests, directed RTL tests, then `signoff run` on every conf
 
 `make test` is the same test command without the tool checks and installs of `.ci/run`.
 
-CI ran on d12c675 in 3278 s on 8 cores and failed on the whole-circuit reading. That is over its
-30-minute aim, and the case is listed in signoff/pending: nine whole-circuit transients (top at three
-corners, top_tt at three temperatures, the two mode-change runs and the power bench) each run for
-tens of minutes, side by side with the 30 mismatch samples and the other benches.
+CI ran on ced5b93 in 3455 s on 8 cores and passed. That is over its 30-minute aim, and the case is
+listed in signoff/pending: nine whole-circuit transients (top at three corners, top_tt at three
+temperatures, the two mode-change runs and the power bench) each run for 16 to 26 minutes, side by
+side with the 30 mismatch samples and the other benches.
 
 ## Sign-off
 
