@@ -72,3 +72,37 @@ build/crossings/%.log:
 	@mkdir -p build/crossings
 	-$(SIGNOFF) sim crossings/skotem_crossings.toml $(firstword $(subst -, ,$*)) --samples 0 \
 	  --corner $(lastword $(subst -, ,$*)) --out build/crossings/$* > $@ 2>&1
+
+# the controller through the stock OpenROAD flow, with its figures
+.PHONY: flow
+
+flow:
+	bash scripts/flow.sh
+
+# controller logic bench and reset test on the real-number model, both figures must be 0
+.PHONY: logic-tb
+
+logic-tb:
+	@mkdir -p build/logic
+	@bash benches/logic_tb.sh > build/logic/figures.txt; status=$$?; cat build/logic/figures.txt; test $$status -eq 0
+	@grep -qx "failures = 0" build/logic/figures.txt && grep -qx "unknown_outputs = 0" build/logic/figures.txt
+
+# long records of the real-number model at every corner (make -j3 model-records), about 10 minutes a corner
+RECORD_CORNERS := tt ss_cold ff_hot
+.PHONY: model-records datasheet-plots datasheet-table
+
+model-records: build $(RECORD_CORNERS:%=build/records/%.log)
+	$(PYTHON) scripts/model_records.py --runs build/records --corners $(RECORD_CORNERS) | tee build/records/summary.txt
+
+build/records/%.log: build
+	@mkdir -p build/records
+	$(SIGNOFF) sim signoff/skotem.toml model --corner $* --out build/records/$* > $@ 2>&1 || { tail $@; rm $@; exit 1; }
+
+# the datasheet's curves and table of rows from the run folders of a sign-off run (plots need matplotlib)
+SIGNOFF_RUNS ?= build/signoff
+
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py --spec $(SIGNOFF_RUNS)/skotem/spec --out doc
+
+datasheet-table:
+	$(PYTHON) scripts/datasheet_table.py --runs $(SIGNOFF_RUNS) --run-name "$(RUN_NAME)"

@@ -230,3 +230,56 @@ sample at different points of the slow edge. The same directed tests run on the 
 functional cell models (zero delay, without the two clock buffers)::
 
    make -f mk/rtl.mk ctrl-cells-test
+
+Logic bench on the model
+------------------------
+
+``tests/logic/logic_tb.sv`` runs the controller inside the real-number model (``skotem_model``, see the
+model document) with the synthetic parameters of ``tests/cases/model/params_synthetic.txt`` (about
+2.5 MHz in fast and 1.25 MHz in precise mode at 30 C). It integrates the model's ``f_hz`` over every
+open gate and checks each delivery against it within one edge, together with the gate length, the
+settling after a ``mode_q`` change, the delivery three to seven cycles after the close, the width of
+``valid`` and the mode of the count. Each failed check is listed and counted.
+
+=============================  ===============================================================
+Case                           Expected
+=============================  ===============================================================
+-20 to 105 C, both modes,      every count within one edge of f_hz x window, trim codes 0 to 3
+trim codes 0 to 3              in fast mode
+Mode changes 0.3 to 2.5 us     the spoiled window is never delivered, the next delivery is in
+around the opening and the     the new mode and correct
+close, both directions, and
+seeded random offsets
+0.4 us mode glitches           the window is dropped
+Dead oscillator, 0.3 MHz,      fault code 0 with ``valid``, normal counts after recovery
+stop mid-window and 0.5 us
+before the close
+``core_ok`` low in a window,   fault code 0, no reading from a window that opens within
+0.3 us dips, 400 us low        ``CORE_SETTLE`` cycles of its return, readings after that
+=============================  ===============================================================
+
+``tests/logic/reset_tb.sv`` asserts ``rst_n`` before the first ``clk_ref`` edge, in idle, in a window
+and in the drain, in both modes, with ``mode`` and ``core_ok`` in both states and unknown, and counts
+every output bit that is X or Z after reset is asserted or released.
+
+``benches/logic_tb.sh`` compiles both from source and prints ``failures`` and ``unknown_outputs``, the
+figures of the sign-off bench ``logic_tb``. Both must be 0. ``make logic-tb`` runs the same script.
+Together they take about 3 s. The planted fault ``tests/faults/count_before_echo.patch`` registers the
+count when the gate closes, before the echo is low, and the bench reports a failure for every reading
+of that copy (158 in a run of the patched copy).
+
+Layout flow
+-----------
+
+``scripts/flow.sh`` takes the RTL through the stock OpenROAD flow for sky130hd (``flow/config.mk``,
+``make flow``) to a routed and filled layout in build/flow, and then times the final database once
+per corner with one Liberty file loaded, a 5 % derate on cells and nets and the parasitics extracted
+by OpenRCX. It prints ``route_violations`` and, for the slow (ss, 100 C, 1.60 V) and then the fast
+(ff, -40 C, 1.95 V) corner, ``setup_slack_ns`` and ``hold_slack_ns``, the figures of the sign-off bench
+``flow``.
+
+``clk_ref`` is constrained at 1000 ns and ``osc_clk`` at 200 ns, and the two are asynchronous clock
+groups, because every signal between them passes a two-flop synchroniser or is read only while it is
+static. The inputs ``rst_n``, ``mode`` and ``core_ok`` have no hold or removal check for the same
+reason. A ``conb_1`` tie cell keeps one site clear on each side, because next to some cells it breaks
+the npc.2 rule in the GDS.

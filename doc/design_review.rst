@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work, again later for five further cases (C1 to C5), and once more
-after the first whole circuit had landed (R11 to R21). Each row
+after the first whole circuit had landed (R11 to R21); C6 was found by the model's long records. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it
 with its status. Status names the signoff bench and whether it is met, listed in signoff/pending, or not
 built yet.
@@ -42,7 +42,9 @@ built yet.
        slope.
      - risks resolution
      - Least local slope targets of 4.2 and 2.1 kHz/C; precise window of 3984 cycles.
-     - thermal prints the least local slope per mode. The model's LSB is not built yet (pending).
+     - thermal prints the least local slope per mode. The model bench computes each mode's LSB from the
+       least slope of the model's frequency over 1 C steps from -20 to 105 C (rows resolution_fast and
+       resolution_precise), at every corner.
    * - R5
      - Pair offsets referred to V_Y are amplified by SC2 and divided by p; the planned areas give tens of C.
      - blocks mismatch rows
@@ -55,14 +57,18 @@ built yet.
      - Asynchronous clear from clk_ref, echo of the enable, capture after the echo is low, 6-cycle
        time-out, core_ok fault code.
      - Directed Icarus tests (make rtl-test): dead, slow and stopping oscillator, core_ok falling, first
-       window after reset. top bench at every corner.
+       window after reset. logic_tb on the real-number model: the same cases with counts checked against
+       the model's frequency (row logic_bench), and the reset test (row logic_reset). top bench at every
+       corner.
    * - R7
      - A mode change near the gate lets the old mode's count out; a glitch switches legs without abort.
      - minor
      - Controller owns the mode: mode_q at a window boundary, 8 cycles of settling, no count of a window
        in which the mode changed.
-     - Directed Icarus tests: mode change near the gate's edge and a 0.4 us glitch. mode_change bench
-       at tt (row mode_change) for the first fast count after a change.
+     - Directed Icarus tests: mode change near the gate's edge and a 0.4 us glitch. logic_tb: changes
+       0.3 to 2.5 us around the opening and the close in both directions, seeded random offsets and
+       glitches (row logic_bench). mode_change bench at tt (row mode_change) for the first fast count
+       after a change.
    * - R8
      - Leakage into the ramp at ff, 1.98 V, 105 C amounts to 0.45 to 1.6 C in precise mode.
      - risks accuracy
@@ -111,6 +117,14 @@ built yet.
      - risks start-up
      - A run at constant supply that starts from pg = pc = VDD and b = 0, held to the same 200 us.
      - startup_hold bench, copy b, at every corner (row startup_hold, 200 us).
+   * - C6
+     - The calibration stores one count at 30 C, which can be an edge short of f T, so every reading
+       moves by up to 0.14 % (about 0.8 C near 105 C in fast mode) on top of the curve's error.
+     - risks accuracy in fast mode
+     - The calibration stores the mean of 16 counts at 30 C in each mode (datasheet, Calibration).
+     - model records (``make -j3 model-records``, outside CI): one stored count read up to 3.18 C at
+       ff_hot in fast mode in one run and 2.54 C in another; the mean of 16 reads within -2.18 to
+       2.63 C, every corner within +-3 C. Recorded in the Real-number model document.
    * - R11
      - 30 mismatch samples spread I_U(105)/I_U(30) from 1.12 to 2.71, because SC2 is built of 1 um2
        units and every pair that sets V_X or V_Y costs 7 to 10 C per mV.

@@ -375,3 +375,21 @@ gear step or a 10 ns trapezoidal one; over 81 us of fast mode without bypass the
 2.96864 MHz, against 2.96977 MHz from the thermal bench. In the clean-clone CI run of ced5b93 the
 conversions counted the same 546, 615 and 717, and the row is met.
 
+
+A single stored count read 3.2 C high at ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's long records (``make -j3 model-records``, model bench at tt, ss_cold and ff_hot on the
+extracted core, start-up and mirror) first stored the one fast-mode count of the 30 C step and read
+every count through the fixed curve. At ff_hot that reading was 3.18 C high at 86.5 C, outside the
++-3 C row. The ratio of the frequencies alone reads at most 2.14 C high there (the curve is the tt
+one); the stored count was 693 against 693.8 edges a window, and a count can be one edge short of
+f T, so the stored count alone moved every reading by up to 0.14 %, about 0.8 C near 105 C, and the
+reading's own count added as much again. A second run of the same records, whose 30 C window fell at
+another phase of the oscillator, stored 694 and read at most 2.54 C high, so the figure depends on
+chance.
+
+Fix: the calibration stores the mean of 16 counts at 30 C in each mode (4 ms in fast mode, 64 ms in
+precise mode), whose windows fall at different phases of the oscillator. The model's records with that
+mean read within -2.18 to 2.63 C at ff_hot in fast mode (Real-number model, Long records). The datasheet's
+calibration procedure says so.

@@ -1,10 +1,10 @@
 # SKOTEM
 
 SKOTEM is a MOSFET-only thermal sensor macro on SKY130 for the hot spots of accelerator tiles. A
-regulated-cascode PTAT current core sets a unit current I_U, a cascoded mirror copies 8 I_U (fast mode)
-or 4 I_U (precise mode) onto a cap_mim_m3_1 ramp, a two-stage comparator and a latched reset turn the
+regulated-cascode PTAT current core sets a unit current I_U, a cascoded mirror copies 64 / 24 I_U (fast
+mode) or 32 / 24 I_U (precise mode) onto a cap_mim_m3_1 ramp, a two-stage comparator and a latched reset turn the
 ramp into the clock osc_clk, and a SystemVerilog controller counts osc_clk edges in a window of 240 or
-3984 cycles of the 1 MHz bench clock. The power manager divides each count by the count stored at 30 C
+3984 cycles of the 1 MHz bench clock. The power manager divides each count by the count stored at 30 C (the mean of 16)
 and maps the ratio through one fixed curve per mode (cal/thermal_tt.csv).
 
 ```
@@ -81,7 +81,9 @@ checks each drawn block's DRC, LVS and extraction with one row on that block (si
 startup.toml and out_mirror.toml, whose corners are in signoff/blocks.corners.toml). Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending, which CI prints. The tools it runs (ngspice, Magic, netgen, KLayout) must
-be on PATH too.
+be on PATH too, and so must those of the project's command benches: Icarus Verilog for the model
+(bench model) and the logic bench (logic_tb), and OpenROAD with Yosys for the controller's flow (bench
+flow, the stock flow in $FLOW_HOME).
 
 ## Layout of the repository
 
@@ -89,16 +91,23 @@ be on PATH too.
 |---|---|
 | cells/ | leaf blocks, one subcircuit a file: ptat_core, startup, out_mirror, comparator, osc_reset |
 | top/ | relax_osc, skotem_analog, the controller's cosimulation wrapper and its kit-cell netlist |
+| model/ | the SystemVerilog real-number model of the macro and its temperature sweep |
+| flow/ | the controller's OpenROAD flow settings, constraints and hooks (scripts/flow.sh runs them) |
 | layout/ | Magic scripts that draw ptat_core, startup and out_mirror with the PDK's device generators |
 | rtl/ | skotem_ctrl.sv and its cosimulation wrapper |
 | benches/ | ngspice decks of the sign-off benches and their measurement scripts |
 | cal/ | fixed calibration curves, made by `make cal` |
-| doc/ | PTAT core, oscillator, controller, layout, design review, design failures, layout pictures |
-| tests/ | unit tests of the measurement and netlist scripts, directed RTL tests, planted faults |
+| doc/ | datasheet, PTAT core, oscillator, controller, model, layout, design review, design failures, pictures |
+| tests/ | unit tests of the measurement and netlist scripts, directed RTL tests, the logic bench and reset test on the model (tests/logic/), planted faults |
 | crossings/ | the crossing corners and the configuration for runs outside CI |
 
 Targets: `make cells` types out the generated netlists, `make layout` draws the three blocks into
 build/gds/ with Magic, `make layout-png` redraws the pictures in doc/ from that GDS with KLayout's Python
 module (`make layout-png PYTHON_EXE=...`), `make cal` remakes the calibration curve,
 `make rtl-test` runs the directed RTL tests, `make ctrl-cells` resynthesises the controller to kit cells,
-and `make -j3 crossings` runs each block's shortest bench at the crossing corners outside CI (doc/crossings.rst).
+`make logic-tb` runs the logic bench and reset test on the model, `make flow` takes the controller through
+OpenROAD into build/flow, `make -j3 model-records` writes the model's long records at every corner
+(doc/model.rst), and `make -j3 crossings` runs each block's shortest bench at the crossing corners outside
+CI (doc/crossings.rst). After a sign-off run, `make datasheet-plots` draws the datasheet's curves from its
+run folders and `make datasheet-table RUN_NAME=...` types out its table of rows (SIGNOFF_RUNS names another run's build/signoff). The plots need
+matplotlib (`python3 -m pip install matplotlib`), which CI does not use.
