@@ -24,7 +24,8 @@ CWL osc_clk 0 10f
 VHOLD hold 0 0.45
 RHOLD hold ramp 1
 
-.include $ROOT/benches/macro_nodeset.inc
+.include $ROOT/benches/core_nodeset.inc
+.nodeset v(xosc.xrst.q)=0
 .ic v(ramp)=0
 
 .option trtol=1 method=gear noinit itl1=300 itl2=200

@@ -35,7 +35,8 @@ VFIX vdd_fix 0 {vdd}
 FFIX 0 fix_bias VBIAS 1
 Xfix vdd_fix 0 vref fix_out fix_bias fix_out comparator
 
-.include $ROOT/benches/macro_nodeset.inc
+.include $ROOT/benches/core_nodeset.inc
+.nodeset v(xosc.xrst.q)=0
 .nodeset v(fix_out)={vref}
 .ic v(ramp)=0
 

@@ -183,6 +183,66 @@ the 3-sigma costs roughly a fifth more matched area. Under the kit files' voff t
 lines double, and the same core would reach about 3.9 C, so the self-cascodes are the next to grow if
 that term is simulated.
 
+Mismatch on the subthreshold set
+--------------------------------
+
+signoff's draw varies vth0 alone. The kit's subthreshold mismatch set also varies voff, which in weak
+inversion shifts the current exactly as vth0 does, so ``benches/mismatch_subvt.sp`` runs the mismatch
+deck with each vth0 slope raised to the root sum of the two: 17.42 mV um for pfet_01v8 (against 5.856),
+7.76 for nfet_01v8 and 7.40 for nfet_01v8_lvt. Both benches share ``benches/mismatch_body.inc``, which
+places one output mirror in each mode on the core's gates, so one pair of temperature sweeps gives the
+ramp current of both modes. Each prints the error of each mode at -20 and 105 C, and ``err_m20_c`` and
+``err_105_c`` carry the worse mode of the sample.
+
+The budget below comes from ``python3 scripts/core_sensitivity.py budget GROUP ... legs --set subvt
+signoff --ramp fast`` (and ``--ramp precise``), schematic, tt, 1.8 V. Sensitivities in C per mV are
+those of the budget above to within the sweeps' noise of about 0.05 C per mV, so only the subthreshold
+sigmas and contributions are listed, at -20 / 105 C in fast mode. Precise mode differs by under
+0.05 C in every group.
+
+=========  =====  ==============  ================  ==================  =================
+Group      um2    C/mV -20/105    sigma subvt (mV)  C subvt -20/105     C signoff -20/105
+=========  =====  ==============  ================  ==================  =================
+MN1        2880   -3.62 / +3.24   0.138             0.50 / 0.45         0.37 / 0.33
+MN2        2880   +3.49 / -3.10   0.138             0.48 / 0.43         0.35 / 0.32
+MP1        1080   +1.77 / -1.71   0.530             0.94 / 0.90         0.32 / 0.30
+MP2        1080   -1.68 / +1.72   0.530             0.89 / 0.91         0.30 / 0.31
+MN5        9600   +3.15 / -2.84   0.077             0.24 / 0.22         0.10 / 0.09
+MN6        1600   -3.37 / +2.98   0.188             0.63 / 0.56         0.27 / 0.24
+MN4        1600   -2.30 / +2.01   0.210             0.48 / 0.42         0.21 / 0.18
+MN3        800    +2.20 / -1.92   0.297             0.65 / 0.57         0.28 / 0.25
+MNA        64     -0.34 / +0.25   1.172             0.40 / 0.29         0.17 / 0.13
+MNB        64     +0.32 / -0.26   1.172             0.37 / 0.31         0.16 / 0.13
+MP3        960    +0.23 / -0.33   0.562             0.13 / 0.18         0.04 / 0.06
+mirror     320    -0.01 / +0.04   0.974             0.01 / 0.04         0.00 / 0.01
+others                                              under 0.12 each
+3 sigma    root sum                                 5.78 / 5.31         2.58 / 2.32
+=========  =====  ==============  ================  ==================  =================
+
+"mirror" is each of the output mirror's eight legs of eight units. A 1 mV offset on a leg moves the
+ramp current by 0.515 % at -20 C and 0.486 % at 105 C, so the pfet's gm / I_D barely changes with
+temperature at this current, and the legs cost little. The forcing pair's feeds (MP1, MP2), SC1's
+bottom (MN6) and SC2 (MN3, MN4) dominate, then the forcing pair and the amplifier's sinks.
+
+Attempts on the subthreshold set, 30 samples at tt (``signoff sim signoff/skotem.toml mismatch_subvt
+--corner tt --samples 30 --schematic``), figures at -20 / 105 C:
+
+=======  ================================================================  ==============  ===============  ===============  ==========
+Attempt  Change from the drawn core                                        Added gate um2  Fast (C)         Precise (C)      Sense (V)
+=======  ================================================================  ==============  ===============  ===============  ==========
+0        none (the design review's run, schematic blocks of 66c84dd)       0               6.55 / 6.25      not run          0.139
+1        MP1, MP2 and MN6 as 2 x 2 stacks of their unit, sinks as two      18,264          -3.15 / 3.28     -3.19 / 3.35     0.115
+         strings of eight, forcing pair of 16 units (MN8 of two)
+=======  ================================================================  ==============  ===============  ===============  ==========
+
+A 2 x 2 stack keeps the unit's W / L and current density and has four times its area. Attempt 1 was
+run on a scratch copy whose core was written by ``python3 scripts/gen_ptat_core.py --set feed_stack=2
+--set sc1_bottom_stack=2 --set sink_strings=2 --set pair_units=16``, with the start-up of the drawn
+design. Its nominal curve moved (ratio 0.8766 at -20 C against 0.8852), because the stacked MN6 changes
+SC1, so the deck's typical values were those of its own nominal run. Its sense row misses in two of 90
+values (sample 27), which is the start-up's test margin, not the core. Attempt 1 is not yet drawn, and
+its corners, loops and start-up are not yet run.
+
 Operating point at ss, 1.62 V, -20 C
 ------------------------------------
 

@@ -5,7 +5,8 @@ and the error caused by a 1 mV source in series with the gates of one matched gr
 core_sensitivity.py candidate [--core FILE]       ratio, p, shape and V_X / U_T at tt, ss and ff
 core_sensitivity.py offset GROUP [GROUP ...]      C per mV at -20 and 105 C, tt, 1.8 V
 core_sensitivity.py budget GROUP [GROUP ...]      the same, times each group's sigma_VT from the kit
-GROUP is a device prefix of the cell (XMN1, XMP3, ...); its gates see the source.
+GROUP is a device prefix of the core or of the output mirror (XMN1, XMUP1, out_mirror:XMUF2, ...), or
+legs for the mirror legs on the ramp in that mode; its gates see the source.
 """
 import argparse
 import math
@@ -24,13 +25,18 @@ NODES = ("pg", "pc", "b", "x", "y", "xcore.s1", "xcore.s2", "xcore.q", "xcore.u"
 BOLTZMANN_OVER_Q = 8.617333e-5
 LIBRARY = os.path.join(PDK, "libs.tech", "combined", "continuous")
 KIT_FILES = os.path.join(PDK, "libs.ref", "sky130_fd_pr", "spice")
+SELECT = {"fast": "{vdd}", "precise": "0"}
+SETS = ("signoff", "subvt")
+
+# select lines held low in each mode, trim 0 as in the linesens circuit
+LOW_SELECTS = {"fast": {"mode_b", "trim0", "trim1"}, "precise": {"mode_q", "trim0", "trim1"}}
 
 
 def with_offset(cell, group, millivolts):
     out, found = [], 0
     for line in cell.splitlines():
         fields = line.split()
-        if fields and re.fullmatch(rf"{group}(_\d+)*", fields[0]):
+        if fields and re.fullmatch(rf"{re.escape(group)}(_\d+)*", fields[0]):
             fields[2] = f"{fields[2]}_offset"
             line = " ".join(fields)
             gate = fields[2]
@@ -43,12 +49,66 @@ def with_offset(cell, group, millivolts):
     return "\n".join(out) + "\n"
 
 
-def deck(core_path, process, supply, nodeset, temperature=None):
+def resolve(group, cells):
+    """Cell and device prefix of a GROUP, written as CELL:PREFIX or as a prefix found in one cell only."""
+    if ":" in group:
+        name, prefix = group.split(":", 1)
+        if name not in cells:
+            raise SystemExit(f"{group}: no cell {name}, only {', '.join(cells)}")
+        holders = [name] if units_of(cells[name], prefix) else []
+    else:
+        prefix = group
+        holders = [name for name, text in cells.items() if units_of(text, prefix)]
+    if len(holders) != 1:
+        raise SystemExit(f"{group}: found in {len(holders)} cells, need one")
+    return holders[0], prefix
+
+
+def units_of(cell, prefix):
+    return [line.split() for line in cell.splitlines()
+            if line.split() and re.fullmatch(rf"{re.escape(prefix)}(_\d+)*", line.split()[0])]
+
+
+def ramp_legs(mirror, mode):
+    """Unit groups of the output mirror whose cascode reaches iout through switches that are on in the mode."""
+    if mode not in LOW_SELECTS:
+        raise SystemExit(f"no mode {mode}, only {', '.join(LOW_SELECTS)}")
+    low = LOW_SELECTS[mode]
+    outputs, paths = {}, {}
+    for line in mirror.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].startswith("XMC"):
+            outputs[fields[0][len("XMC"):]] = fields[1]
+        elif fields[0].startswith("XS") and fields[2] in low:
+            paths.setdefault(fields[1], []).append(fields[3])
+    legs = []
+    for tag, node in outputs.items():
+        reached, front = {node}, [node]
+        while front:
+            following = [target for source in front for target in paths.get(source, []) if target not in reached]
+            reached.update(following)
+            front = following
+        if "iout" in reached and units_of(mirror, f"XMU{tag}"):
+            legs.append(f"XMU{tag}")
+    if not legs:
+        raise SystemExit(f"no mirror leg reaches iout in {mode} mode")
+    return legs
+
+
+def deck(core_path, process, supply, nodeset, temperature=None, mirror_path=None, mode="fast"):
     with open(os.path.join(ROOT, "benches", "linesens.sp")) as handle:
         bench = handle.read()
     circuit = [line for line in bench[:bench.index(".control")].split("\n")[1:] if not line.startswith((".nodeset", "+"))]
+    selects = [k for k, line in enumerate(circuit) if line.split()[:3] == ["VSEL", "sel", "0"]]
+    if mode not in SELECT or len(selects) != 1:
+        raise SystemExit(f"{mode} mode: no such mode, or not one VSEL sel 0 line in benches/linesens.sp")
+    circuit[selects[0]] = f"VSEL sel 0 {SELECT[mode]}"
     header = [f".lib {PDK}/libs.tech/combined/sky130.lib.spice {process}", f".include {core_path}"]
-    header += [f".include {ROOT}/cells/{cell}.spice" for cell in ("startup", "out_mirror", "comparator", "osc_reset")]
+    paths = {cell: os.path.join(ROOT, "cells", f"{cell}.spice") for cell in ("startup", "out_mirror", "comparator", "osc_reset")}
+    paths["out_mirror"] = mirror_path or paths["out_mirror"]
+    header += [f".include {path}" for path in paths.values()]
     header += [f".include {PDK}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
                f".param vdd={supply} vref=0.9", ".option klu"]
     header += [".nodeset " + " ".join(f"v({node})={value}" for node, value in nodeset.items())]
@@ -87,10 +147,10 @@ def operating_point(core_path, process, supply, temperature, nodeset):
     return found
 
 
-def sweep(core_path, process, supply, nodeset):
-    stdout, rows = simulate(deck(core_path, process, supply, nodeset))
+def sweep(core_path, process, supply, nodeset, mirror_path=None, mode="fast"):
+    stdout, rows = simulate(deck(core_path, process, supply, nodeset, mirror_path=mirror_path, mode=mode))
     if len(rows) != len(TEMPERATURES):
-        raise SystemExit(f"sweep failed at {process}\n{stdout[-3000:]}")
+        raise SystemExit(f"sweep failed at {process}, {mode} mode\n{stdout[-3000:]}")
     current = [row[1] for row in rows]
     vx = [row[3] for row in rows]
     return current, vx
@@ -104,6 +164,20 @@ def figures(current):
     return {"ratio_m20": ratio[0], "ratio_105": ratio[25],
             "slope_m20": (-3 * ratio[0] + 4 * ratio[1] - ratio[2]) / 10,
             "slope_105": (3 * ratio[25] - 4 * ratio[24] + ratio[23]) / 10}
+
+
+def state_change(current, reference, limit=0.01):
+    """Temperature where ln(current / reference) bends by more than limit, or None if it stays smooth.
+
+    A shifted sweep can start at -20 C in another operating point of twice the current, which would pass
+    for a sensitivity of a hundred C per mV, so such a sweep gives no figure.
+    """
+    if len(current) != len(reference) or min(current + reference) <= 0:
+        raise ValueError("need two positive sweeps of the same length")
+    shift = [math.log(sample / typical) for sample, typical in zip(current, reference)]
+    bends = [abs(shift[k - 1] - 2 * shift[k] + shift[k + 1]) for k in range(1, len(shift) - 1)]
+    worst = max(range(len(bends)), key=bends.__getitem__)
+    return TEMPERATURES[worst + 1] if bends[worst] > limit else None
 
 
 def error_c(sample, typical):
@@ -128,14 +202,18 @@ def load_nodeset(path):
 def group_units(cell, group):
     """Model, W and L of the group's units, and how many there are."""
     found = []
-    for line in cell.splitlines():
-        fields = line.split()
-        if fields and re.fullmatch(rf"{group}(_\d+)*", fields[0]):
-            sizes = dict(field.split("=") for field in fields[6:] if "=" in field)
-            found.append((fields[5].replace("sky130_fd_pr__", ""), float(sizes["W"]), float(sizes["L"])))
+    for fields in units_of(cell, group):
+        sizes = dict(field.split("=") for field in fields[6:] if "=" in field)
+        found.append((fields[5].replace("sky130_fd_pr__", ""), float(sizes["W"]), float(sizes["L"])))
     if not found or len(set(found)) != 1:
         raise SystemExit(f"{group}: no units, or units of different sizes")
     return found[0] + (len(found),)
+
+
+def geometry_term(model, width, length):
+    if model != "nfet_01v8":
+        return 1.0
+    return (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
 
 
 def simulated_slope(model, width, length):
@@ -143,9 +221,35 @@ def simulated_slope(model, width, length):
     with open(os.path.join(LIBRARY, "models_global.spice")) as handle:
         text = handle.read()
     slope = float(re.search(rf"sw_mm_vth0_sky130_fd_pr__{model}\s*=\s*([-0-9.eE+]+)", text).group(1)) * 1e3
-    if model == "nfet_01v8":
-        slope *= (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
-    return slope
+    return slope * geometry_term(model, width, length)
+
+
+def subvt_slope(model, width, length):
+    """mV um of the kit's subthreshold set as benches/mismatch_subvt.sp draws it.
+
+    Its vth0 and voff slopes add in quadrature into the delvto draw, since voff moves a weak-inversion
+    current as vth0 does, and the draw keeps nfet_01v8's geometry term.
+    """
+    with open(os.path.join(KIT_FILES, f"sky130_fd_pr__{model}__subvt_mismatch.corner.spice")) as handle:
+        values = dict(re.findall(rf"{model}__(vth0|voff)_slope=([-0-9.eE+]+)", handle.read()))
+    if set(values) != {"vth0", "voff"}:
+        raise SystemExit(f"{model}: no vth0 and voff slopes in the kit's subthreshold set")
+    return math.hypot(float(values["vth0"]), float(values["voff"])) * 1e3 * geometry_term(model, width, length)
+
+
+def group_sigmas(name, model, width, length, area):
+    """Text and (label, sigma in mV) pairs of a group under one mismatch set."""
+    root = math.sqrt(area)
+    if name == "signoff":
+        simulated = simulated_slope(model, width, length) / root
+        vth0, voff = kit_slopes(model, width, length)
+        kit = math.hypot(vth0, voff) / root
+        text = f"sigma {simulated:.3f} mV simulated, {kit:.3f} mV from vth0 {vth0:.3f} and voff {voff:.3f} mV um"
+        return text, [("simulated", simulated), ("from the kit files", kit)]
+    if name == "subvt":
+        subvt = subvt_slope(model, width, length) / root
+        return f"sigma {subvt:.3f} mV subvt", [("subvt", subvt)]
+    raise SystemExit(f"no mismatch set {name}, only {', '.join(SETS)}")
 
 
 def kit_slopes(model, width, length):
@@ -163,14 +267,31 @@ def kit_slopes(model, width, length):
     raise SystemExit(f"{model} W={width} L={length}: no bin")
 
 
-def main():
+def arguments():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=("candidate", "offset", "budget", "op"))
     parser.add_argument("groups", nargs="*")
     parser.add_argument("--core", default=os.path.join(ROOT, "cells", "ptat_core.spice"))
+    parser.add_argument("--mirror", default=os.path.join(ROOT, "cells", "out_mirror.spice"))
     parser.add_argument("--nodeset", required=True, help="file of node value lines")
     parser.add_argument("--millivolts", type=float, default=1.0)
-    args = parser.parse_args()
+    parser.add_argument("--ramp", choices=("fast", "precise", "both"), default="fast",
+                        help="mode of the output mirror for offset and budget: mode_q high (fast) or low (precise)")
+    parser.add_argument("--set", dest="sets", nargs="+", choices=SETS, default=["signoff"],
+                        help="mismatch sets whose sigmas the budget applies")
+    return parser
+
+
+def plan(groups, cells, mode):
+    """Cell and prefix of every group in the mode, legs standing for the mirror's legs on the ramp."""
+    names = []
+    for group in groups:
+        names += ramp_legs(cells["out_mirror"], mode) if group == "legs" else [group]
+    return [resolve(name, cells) for name in names]
+
+
+def main():
+    args = arguments().parse_args()
     core = os.path.abspath(args.core)
     nodeset = load_nodeset(args.nodeset)
 
@@ -196,37 +317,62 @@ def main():
                   f"V_X/U_T {thermal[0]:.2f} / {thermal[1]:.2f} / {thermal[2]:.2f}")
         return
 
-    process, supply = CORNERS["tt"]
-    base, _ = sweep(core, process, supply, nodeset)
-    typical = figures(base)
-    with open(core) as handle:
-        cell = handle.read()
-    budget = []
-    for group in args.groups:
-        with tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False) as handle:
-            handle.write(with_offset(cell, group, args.millivolts))
-            shifted = handle.name
-        try:
-            current, _ = sweep(shifted, process, supply, nodeset)
-        finally:
-            os.unlink(shifted)
-        low, high = (value / args.millivolts for value in error_c(figures(current), typical))
-        if args.mode == "offset":
-            print(f"{group}: {low:+.2f} C/mV at -20 C, {high:+.2f} C/mV at 105 C")
-            continue
-        model, width, length, count = group_units(cell, group)
+    paths = {"ptat_core": core, "out_mirror": os.path.abspath(args.mirror)}
+    cells = {}
+    for name, path in paths.items():
+        with open(path) as handle:
+            cells[name] = handle.read()
+    modes = ("fast", "precise") if args.ramp == "both" else (args.ramp,)
+
+    # groups and sigmas before any sweep, so that a bad name fails at once
+    plans = {mode: plan(args.groups, cells, mode) for mode in modes}
+    sigmas = {}
+    for name, prefix in {target for targets in plans.values() for target in targets} if args.mode == "budget" else ():
+        model, width, length, count = group_units(cells[name], prefix)
         area = width * length * count
-        simulated = simulated_slope(model, width, length) / math.sqrt(area)
-        vth0, voff = kit_slopes(model, width, length)
-        kit = math.hypot(vth0, voff) / math.sqrt(area)
-        budget.append((low * simulated, high * simulated, low * kit, high * kit))
-        print(f"{group} {model} {count} x W={width:g} L={length:g} ({area:.0f} um2): {low:+.2f} / {high:+.2f} C/mV, "
-              f"sigma {simulated:.3f} mV simulated, {kit:.3f} mV from vth0 {vth0:.3f} and voff {voff:.3f} mV um; "
-              f"{abs(low * simulated):.2f} / {abs(high * simulated):.2f} C, "
-              f"{abs(low * kit):.2f} / {abs(high * kit):.2f} C")
-    if budget:
-        total = [3 * math.sqrt(sum(row[k] ** 2 for row in budget)) for k in range(4)]
-        print(f"3-sigma root sum: {total[0]:.2f} / {total[1]:.2f} C simulated, {total[2]:.2f} / {total[3]:.2f} C from the kit files")
+        found = [group_sigmas(set_name, model, width, length, area) for set_name in args.sets]
+        sigmas[name, prefix] = (f"{model} {count} x W={width:g} L={length:g} ({area:.0f} um2)", found)
+
+    process, supply = CORNERS["tt"]
+    missing = []
+    for mode in modes:
+        print(f"{mode} mode, tt, {supply:g} V")
+        base, _ = sweep(core, process, supply, nodeset, paths["out_mirror"], mode)
+        typical = figures(base)
+        budget, failed = {}, []
+        for name, prefix in plans[mode]:
+            label = prefix if name == "ptat_core" else f"{name}:{prefix}"
+            with tempfile.NamedTemporaryFile("w", suffix=".spice", delete=False) as handle:
+                handle.write(with_offset(cells[name], prefix, args.millivolts))
+                shifted = dict(paths, **{name: handle.name})
+            try:
+                current, _ = sweep(shifted["ptat_core"], process, supply, nodeset, shifted["out_mirror"], mode)
+            finally:
+                os.unlink(shifted[name])
+            jump = state_change(current, base)
+            if jump is not None:
+                print(f"{label}: the sweep changed operating point near {jump} C, no figure")
+                failed.append(label)
+                continue
+            low, high = (value / args.millivolts for value in error_c(figures(current), typical))
+            if args.mode == "offset":
+                print(f"{label}: {low:+.2f} C/mV at -20 C, {high:+.2f} C/mV at 105 C")
+                continue
+            sizes, found = sigmas[name, prefix]
+            parts = []
+            for text, pairs in found:
+                parts.append(text + "; " + ", ".join(f"{abs(low * sigma):.2f} / {abs(high * sigma):.2f} C" for _, sigma in pairs))
+                for key, sigma in pairs:
+                    budget.setdefault(key, []).append((low * sigma, high * sigma))
+            print(f"{label} {sizes}: {low:+.2f} / {high:+.2f} C/mV, " + "; ".join(parts))
+        if budget:
+            totals = [(3 * math.sqrt(sum(row[0] ** 2 for row in rows)), 3 * math.sqrt(sum(row[1] ** 2 for row in rows)), key)
+                      for key, rows in budget.items()]
+            without = f" without {', '.join(failed)}" if failed else ""
+            print(f"3-sigma root sum{without}: " + ", ".join(f"{low:.2f} / {high:.2f} C {key}" for low, high, key in totals))
+        missing += [f"{label} ({mode})" for label in failed]
+    if missing:
+        raise SystemExit(f"no figure for {', '.join(missing)}")
 
 
 if __name__ == "__main__":

@@ -19,7 +19,8 @@ SIZES = {
     "sc1_w": 40, "sc1_l": 10, "sc1_top": 24, "sc1_bottom": 4,
     "sc2_w": 5, "sc2_l": 1, "sc2_series": 40, "sc2_top": 8, "sc2_bottom": 4,
     "pair_w": 40, "pair_l": 9, "pair_units": 8,
-    "sink_w": 1, "sink_l": 16, "sink_series": 4,
+    "feed_stack": 1, "sc1_bottom_stack": 1,
+    "sink_w": 1, "sink_l": 16, "sink_series": 4, "sink_strings": 1,
     "cr": 25, "cq": 14,
 }
 
@@ -35,6 +36,18 @@ def units(prefix, count, drain, gate, source, bulk, model, width, length):
     return [mos(f"{prefix}_{k}", drain, gate, source, bulk, model, width, length) for k in range(1, count + 1)]
 
 
+def stacked(prefix, count, stack, drain, gate, source, bulk, model, width, length):
+    """count units, each as stack x stack units: stack strings of stack in series, same W / L, stack^2 the area"""
+    if stack == 1:
+        return units(prefix, count, drain, gate, source, bulk, model, width, length)
+    lines = []
+    for k in range(1, count * stack + 1):
+        nodes = [drain] + [f"{prefix.lower()}_{k}_{j}" for j in range(1, stack)] + [source]
+        lines += [mos(f"{prefix}_{k}_{j + 1}", nodes[j], gate, nodes[j + 1], bulk, model, width, length)
+                  for j in range(stack)]
+    return lines
+
+
 def ladder(prefix, parallel, series, drain, gate, source, width, length):
     nodes = [drain] + [f"{prefix.lower()}_{j}" for j in range(1, series)] + [source]
     return [mos(f"{prefix}_{j + 1}_{k}", nodes[j], gate, nodes[j + 1], "vss", NFET, width, length)
@@ -42,10 +55,18 @@ def ladder(prefix, parallel, series, drain, gate, source, width, length):
 
 
 def sink(prefix, drain, s, width=None):
-    count = s["sink_series"]
-    nodes = [drain] + [f"{prefix.lower()}_{j}" for j in range(1, count)] + ["vss"]
-    return [mos(f"{prefix}_{j + 1}", nodes[j], "nb", nodes[j + 1], "vss", NFET, width or s["sink_w"], s["sink_l"])
-            for j in range(count)]
+    strings = s["sink_strings"]
+    count = s["sink_series"] * strings
+    if strings == 1:
+        nodes = [drain] + [f"{prefix.lower()}_{j}" for j in range(1, count)] + ["vss"]
+        return [mos(f"{prefix}_{j + 1}", nodes[j], "nb", nodes[j + 1], "vss", NFET, width or s["sink_w"], s["sink_l"])
+                for j in range(count)]
+    lines = []
+    for k in range(1, strings + 1):
+        nodes = [drain] + [f"{prefix.lower()}_{k}_{j}" for j in range(1, count)] + ["vss"]
+        lines += [mos(f"{prefix}_{k}_{j + 1}", nodes[j], "nb", nodes[j + 1], "vss", NFET, width or s["sink_w"],
+                      s["sink_l"]) for j in range(count)]
+    return lines
 
 
 def netlist(s):
@@ -64,8 +85,8 @@ def netlist(s):
              f"* pmos mirror, {unit} units per I_U, the out_mirror's unit, in weak inversion",
              "* MP1 and MP2 set the forcing pair's currents, so their offsets count as the pair's",
              f"* MP1 and MP2 also feed the pmos amplifier at I_U / {share}"]
-    lines += units("XMP1", unit + small, "s1", "pg", "vdd", "vdd", PFET, pw, pl)
-    lines += units("XMP2", unit + small, "s2", "pg", "vdd", "vdd", PFET, pw, pl)
+    lines += stacked("XMP1", unit + small, s["feed_stack"], "s1", "pg", "vdd", "vdd", PFET, pw, pl)
+    lines += stacked("XMP2", unit + small, s["feed_stack"], "s2", "pg", "vdd", "vdd", PFET, pw, pl)
     lines += units("XMP3", unit, "s3", "pg", "vdd", "vdd", PFET, pw, pl)
     lines += units("XMP4", 2 * unit, "s4", "pg", "vdd", "vdd", PFET, pw, pl)
     lines += units("XMP5", small, "s5", "pg", "vdd", "vdd", PFET, pw, pl)
@@ -113,7 +134,7 @@ def netlist(s):
 
     lines += ["", "* sc1, weak inversion, large bin for a nearly ptat v(x) of about 3.2 U_T"]
     lines += units("XMN5", s["sc1_top"], "g1", "g1", "x", "vss", NFET, s["sc1_w"], s["sc1_l"])
-    lines += units("XMN6", s["sc1_bottom"], "x", "g1", "vss", "vss", NFET, s["sc1_w"], s["sc1_l"])
+    lines += stacked("XMN6", s["sc1_bottom"], s["sc1_bottom_stack"], "x", "g1", "vss", "vss", NFET, s["sc1_w"], s["sc1_l"])
 
     lines += ["", "* sc2, moderate inversion, W = 5, L = 1 units whose bin carries the slope",
               "* series of parallel groups, so the long strings add few nodes"]
