@@ -122,7 +122,8 @@ run at that corner.
 Curves
 ------
 
-The curves are drawn by ``make datasheet-plots`` from the run folders of the same sign-off run.
+The curves were drawn by ``make datasheet-plots`` from the run folders of the clean-clone CI run of
+commit 028397d, whose thermal, mismatch and model benches completed at every corner.
 
 .. figure:: curve_unit_current.png
 
@@ -139,8 +140,8 @@ The curves are drawn by ``make datasheet-plots`` from the run folders of the sam
 
 .. figure:: curve_mismatch.png
 
-   Error after calibration at -20 and 105 C in fast mode, 30 mismatch samples at tt (mismatch bench,
-   schematic core, the combined models' draw of vth0).
+   Error after calibration at -20 and 105 C, the worse of the two modes in each sample, 30 mismatch
+   samples at tt (mismatch bench, schematic core, the combined models' draw of vth0).
 
 .. figure:: layout_ptat_core.png
 
