@@ -36,16 +36,21 @@ def units(prefix, count, drain, gate, source, bulk, model, width, length):
     return [mos(f"{prefix}_{k}", drain, gate, source, bulk, model, width, length) for k in range(1, count + 1)]
 
 
+def strings(prefix, count, series, drain, gate, source, bulk, model, width, length):
+    """count strings in parallel, each of series units"""
+    lines = []
+    for k in range(1, count + 1):
+        nodes = [drain] + [f"{prefix.lower()}_{k}_{j}" for j in range(1, series)] + [source]
+        lines += [mos(f"{prefix}_{k}_{j + 1}", nodes[j], gate, nodes[j + 1], bulk, model, width, length)
+                  for j in range(series)]
+    return lines
+
+
 def stacked(prefix, count, stack, drain, gate, source, bulk, model, width, length):
     """count units, each as stack x stack units: stack strings of stack in series, same W / L, stack^2 the area"""
     if stack == 1:
         return units(prefix, count, drain, gate, source, bulk, model, width, length)
-    lines = []
-    for k in range(1, count * stack + 1):
-        nodes = [drain] + [f"{prefix.lower()}_{k}_{j}" for j in range(1, stack)] + [source]
-        lines += [mos(f"{prefix}_{k}_{j + 1}", nodes[j], gate, nodes[j + 1], bulk, model, width, length)
-                  for j in range(stack)]
-    return lines
+    return strings(prefix, count * stack, stack, drain, gate, source, bulk, model, width, length)
 
 
 def ladder(prefix, parallel, series, drain, gate, source, width, length):
@@ -55,18 +60,13 @@ def ladder(prefix, parallel, series, drain, gate, source, width, length):
 
 
 def sink(prefix, drain, s, width=None):
-    strings = s["sink_strings"]
-    count = s["sink_series"] * strings
-    if strings == 1:
-        nodes = [drain] + [f"{prefix.lower()}_{j}" for j in range(1, count)] + ["vss"]
-        return [mos(f"{prefix}_{j + 1}", nodes[j], "nb", nodes[j + 1], "vss", NFET, width or s["sink_w"], s["sink_l"])
-                for j in range(count)]
-    lines = []
-    for k in range(1, strings + 1):
-        nodes = [drain] + [f"{prefix.lower()}_{k}_{j}" for j in range(1, count)] + ["vss"]
-        lines += [mos(f"{prefix}_{k}_{j + 1}", nodes[j], "nb", nodes[j + 1], "vss", NFET, width or s["sink_w"],
-                      s["sink_l"]) for j in range(count)]
-    return lines
+    count = s["sink_strings"]
+    series = s["sink_series"] * count
+    if count > 1:
+        return strings(prefix, count, series, drain, "nb", "vss", "vss", NFET, width or s["sink_w"], s["sink_l"])
+    nodes = [drain] + [f"{prefix.lower()}_{j}" for j in range(1, series)] + ["vss"]
+    return [mos(f"{prefix}_{j + 1}", nodes[j], "nb", nodes[j + 1], "vss", NFET, width or s["sink_w"], s["sink_l"])
+            for j in range(series)]
 
 
 def netlist(s):
