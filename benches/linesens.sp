@@ -23,11 +23,28 @@ VIOUT iout ramp 0
 + v(xcore.q)=0.5989 v(xcore.u)=0.6928 v(xcore.r)=0.856 v(d2)=0.3932 v(xcore.g1)=0.4606 v(xcore.g2)=0.7416 v(xcore.nb)=0.7078
 
 .control
-dc VDD 1.62 1.98 0.01
-let iramp = i(viout)
-meas dc i_low find iramp at=1.62
-meas dc i_mid find iramp at=1.80
-meas dc i_high find iramp at=1.98
+* operating points at the two ends and the middle of the supply range, each from the .nodeset
+* A 37-point dc sweep of VDD needed gmin stepping at most of its points and took about 7 minutes a
+* corner; the row uses only these three points.
+let supplies = vector(3)
+let supplies[0] = 1.62
+let supplies[1] = 1.80
+let supplies[2] = 1.98
+let currents = vector(3)
+let index = 0
+while index < 3
+  let supply_value = supplies[index]
+  alter VDD = $&supply_value
+  op
+  set op_plot = $curplot
+  setplot const
+  let currents[index] = {$op_plot}.i(viout)
+  let index = index + 1
+end
+let i_low = currents[0]
+let i_mid = currents[1]
+let i_high = currents[2]
+print i_low i_mid i_high
 let ls_pct_per_v = 100 * (i_high - i_low) / i_mid / 0.36
 print ls_pct_per_v
 .endc

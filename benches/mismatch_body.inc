@@ -11,7 +11,7 @@ RREF vref_src vref 10k
 Xcore vdd 0 pg pc b x y d2 ptat_core_schematic
 Xstart vdd 0 vref pg pc b x y d2 core_ok startup
 
-* one output mirror in each mode on the core's gates, each loaded by its comparator, so one dc sweep
+* one output mirror in each mode on the core's gates, each loaded by its comparator, so one operating point
 * gives both modes; each mirror draws its own mismatch, as the one mirror of a part would in that mode
 Xmirror vdd 0 pg pc mode_q trim0 trim1 iout ibias out_mirror
 Xcmp vdd 0 ramp vref ibias cmp comparator
@@ -46,48 +46,30 @@ define larger(p, q) (p + (q - p) * (q gt p))
 define inj_share(injected, unit) 100 * injected / unit
 define rail_off(supply, ps, ns, kick, d2, xy, ok) larger(larger(larger(larger(larger(supply - ps, ns), kick), d2), xy), supply - ok)
 
-* two sweeps out from 30 C, where the .nodeset holds, each point starting from its neighbour
-* A sweep that started at -20 C read 481 C of error there in one of 30 samples.
-dc temp 30 -20 -5
-let current = i(viout)
-let current_p = i(viout_p)
-let inject = inj_share(v(inject), @m.xcore.xmn7.msky130_fd_pr__nfet_01v8_lvt[id])
-let sense = rail_off(v(vdd), v(xstart.psense), v(xstart.nsense), v(xstart.kick), v(xstart.d2_low), v(xstart.xy_off), v(core_ok))
-set cold = $curplot
-dc temp 30 105 5
-let current = i(viout)
-let current_p = i(viout_p)
-let inject = inj_share(v(inject), @m.xcore.xmn7.msky130_fd_pr__nfet_01v8_lvt[id])
-let sense = rail_off(v(vdd), v(xstart.psense), v(xstart.nsense), v(xstart.kick), v(xstart.d2_low), v(xstart.xy_off), v(core_ok))
-set hot = $curplot
-let cold_points = length({$cold}.current)
-if cold_points <> 11 | length(current) <> 16
-  echo "error: a temperature sweep stopped early"
-  quit 1
-end
-
+* operating points at the seven temperatures that the figures use, each from the .nodeset
+* A dc temperature sweep starts every point afresh, and in most points of every sample it needed
+* gmin stepping: 285 s a sample at tt against 36 s for these seven operating points, with the same
+* figures to the last digit (sample 1 of the mismatch bench, commit d637b4b).
 * -20 to 105 C in 5 C steps, so index 0 is -20 C, 10 is 30 C and 25 is 105 C
 let iramp = vector(26)
 let iramp_p = vector(26)
 let injection = vector(26)
 let distance = vector(26)
-let index = 0
-while index < 11
-  let iramp[index] = {$cold}.current[10 - index]
-  let iramp_p[index] = {$cold}.current_p[10 - index]
-  let injection[index] = {$cold}.inject[10 - index]
-  let distance[index] = {$cold}.sense[10 - index]
-  let index = index + 1
+foreach point 0 1 2 10 23 24 25
+  let celsius = -20 + 5 * $point
+  set celsius_value = "$&celsius"
+  option temp = $celsius_value
+  op
+  set op_plot = $curplot
+  setplot const
+  let iramp[$point] = {$op_plot}.i(viout)
+  let iramp_p[$point] = {$op_plot}.i(viout_p)
+  let injection[$point] = inj_share({$op_plot}.v(inject), {$op_plot}.@m.xcore.xmn7.msky130_fd_pr__nfet_01v8_lvt[id])
+  let distance[$point] = rail_off({$op_plot}.v(vdd), {$op_plot}.v(xstart.psense), {$op_plot}.v(xstart.nsense), {$op_plot}.v(xstart.kick), {$op_plot}.v(xstart.d2_low), {$op_plot}.v(xstart.xy_off), {$op_plot}.v(core_ok))
 end
-while index < 26
-  let iramp[index] = current[index - 10]
-  let iramp_p[index] = current_p[index - 10]
-  let injection[index] = inject[index - 10]
-  let distance[index] = sense[index - 10]
-  let index = index + 1
-end
+set hot = const
 
-* a sweep point can land on an unstable solution of the core at about 1.6 times the current, which a
+* an operating point can land on an unstable solution of the core at about 1.6 times the current, which a
 * transient leaves within 100 us; each point that the figures use and whose core_ok or sense nodes
 * are off their rails is taken again 300 us into a transient from its operating point
 set repaired = 0

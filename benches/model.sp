@@ -33,27 +33,35 @@ RHOLD hold ramp 1
 
 .control
 save i(vprobe) v(osc_clk) v(ramp)
-set wr_singlescale
-set wr_vecnames
-set appendwrite
 optran 1 1 1 0 0 0
 let supply_value = vsupply
 set supply = $&supply_value
 
-* dc sweeps out from 30 C, where the .nodeset holds
+* fast-mode ramp current from -20 to 105 C in 5 C steps, an operating point each from the .nodeset
+* (index 0 is -20 C, 10 is 30 C); a dc temperature sweep needed gmin stepping at most of its points
 * gshunt as in the thermal bench, whose sweeps lost their operating point at ff, 1.98 V and -15 C
 option gshunt = 1e-12
-dc temp 30 -20 -5
-set cold_plot = $curplot
-wrdata model_dc.txt i(vprobe)
-unset wr_vecnames
-dc temp 30 105 5
-set hot_plot = $curplot
-wrdata model_dc.txt i(vprobe)
+let idc = vector(26)
+echo "temp-sweep i(vprobe)" > model_dc.txt
+let point = 0
+while point < 26
+  let celsius = -20 + 5 * point
+  set celsius_value = "$&celsius"
+  option temp = $celsius_value
+  op
+  set op_plot = $curplot
+  setplot const
+  let idc[point] = {$op_plot}.vprobe#branch
+  let current = idc[point]
+  echo "$celsius_value $&current" >> model_dc.txt
+  let point = point + 1
+end
 alter vmode = 0
-dc temp 30 30 1
+option temp = 30
+op
 set precise_plot = $curplot
-let ratio = {$precise_plot}.vprobe#branch / {$hot_plot}.vprobe#branch[0]
+setplot const
+let ratio = {$precise_plot}.vprobe#branch / idc[10]
 echo "precise_ratio $&ratio" > model_osc.txt
 option gshunt = 0
 
@@ -63,7 +71,7 @@ reset
 alter rhold = 1e12
 alter vmode = $supply
 option temp = 30
-let probe_stop_value = 2.2 * 1e-12 / {$hot_plot}.vprobe#branch[0]
+let probe_stop_value = 2.2 * 1e-12 / idc[10]
 set probe_stop = "$&probe_stop_value"
 tran 2n $probe_stop 0 2n
 let half = vsupply / 2
@@ -71,7 +79,7 @@ let probe_first = 0
 let probe_last = 0
 meas tran probe_first when v(osc_clk)=half rise=1
 meas tran probe_last when v(osc_clk)=half rise=2
-let charge_value = {$hot_plot}.vprobe#branch[0] * (probe_last - probe_first)
+let charge_value = idc[10] * (probe_last - probe_first)
 set charge = "$&charge_value"
 
 * oscillator transients from the operating point with an empty capacitor
@@ -90,13 +98,7 @@ foreach celsius -20 30 105
       set share = 1
       alter vmode = $supply
     end
-    set sweep_plot = $cold_plot
-    let index = (30 - $celsius) / 5
-    if $celsius > 30
-      set sweep_plot = $hot_plot
-      let index = ($celsius - 30) / 5
-    end
-    let settled = {$sweep_plot}.vprobe#branch[index]
+    let settled = idc[($celsius + 20) / 5]
     let stop_value = 5.4 * $charge / ($share * settled)
     set stop = "$&stop_value"
     tran 2n $stop 0 2n

@@ -46,12 +46,10 @@ Xfix vdd_fix 0 vref fix_out fix_bias fix_out comparator
 
 .control
 save i(vprobe) v(osc_clk) v(ramp) v(vref) v(fix_out)
-set wr_singlescale
-set wr_vecnames
-set appendwrite
 let corner_value = vsupply
 set corner_supply = $&corner_value
 echo "supply mode temp f_hz i_a t_o_s" > thermal_osc.txt
+echo "temp-sweep supply_column i(vprobe)" > thermal_dc.txt
 
 * no transient fallback for a failed operating point
 * Its 10 us pseudo-transient leaves the core unsettled: at tt and 0 C, with a .nodeset from an earlier
@@ -96,7 +94,9 @@ foreach supply $supplies
     set temperatures = ( 30 )
   end
 
-  * dc sweeps, fast mode, out from 30 C in both directions, where the .nodeset holds
+  * fast-mode ramp current from -20 to 105 C in 5 C steps (index 0 is -20 C, 10 is 30 C), an
+  * operating point each from the .nodeset; a dc temperature sweep needed gmin stepping at most of its
+  * points and took about 10 s a point
   * At ff, 1.98 V and -15 C a sweep lost its operating point in either direction and every fallback
   * failed. 1 pS from every node to ground (gshunt, as gmin is across every junction) lets it
   * converge; it is taken off again for the transients.
@@ -104,21 +104,27 @@ foreach supply $supplies
   alter vmode = $supply
   alter vfix = 0
   alter ffix gain = 0
-  set sweep_first = -25
-  set sweep_last = 105
+  setplot const
+  let first_point = 0
+  let last_point = 25
   if $calibration = 1
-    set sweep_first = 25
-    set sweep_last = 35
+    let first_point = 9
+    let last_point = 11
   end
-  dc temp 30 $sweep_first -5
-  set cold_plot = $curplot
-  let supply_column = 0 * i(vprobe) + supply_value
-  wrdata thermal_dc.txt supply_column i(vprobe)
-  unset wr_vecnames
-  dc temp 30 $sweep_last 5
-  set hot_plot = $curplot
-  let supply_column = 0 * i(vprobe) + supply_value
-  wrdata thermal_dc.txt supply_column i(vprobe)
+  let idc = vector(26)
+  let point = first_point
+  while point <= last_point
+    let celsius = -20 + 5 * point
+    set celsius_value = "$&celsius"
+    option temp = $celsius_value
+    op
+    set op_plot = $curplot
+    setplot const
+    let idc[point] = {$op_plot}.vprobe#branch
+    let current = idc[point]
+    echo "$celsius_value $supply $&current" >> thermal_dc.txt
+    let point = point + 1
+  end
   option gshunt = 0
 
   * comparator offset at the corner's supply
@@ -154,7 +160,7 @@ foreach supply $supplies
     let probe_last = 0
     meas tran probe_first when v(osc_clk)=half rise=1
     meas tran probe_last when v(osc_clk)=half rise=2
-    let charge_value = 0.5 * {$hot_plot}.vprobe#branch[0] * (probe_last - probe_first)
+    let charge_value = 0.5 * idc[10] * (probe_last - probe_first)
     set charge = "$&charge_value"
   end
 
@@ -181,13 +187,7 @@ foreach supply $supplies
         set share = 1
         alter vmode = $supply
       end
-      set sweep_plot = $cold_plot
-      let index = (30 - $celsius) / 5
-      if $celsius > 30
-        set sweep_plot = $hot_plot
-        let index = ($celsius - 30) / 5
-      end
-      let settled = {$sweep_plot}.vprobe#branch[index]
+      let settled = idc[($celsius + 20) / 5]
       let expected = $charge / ($share * settled) + $overhead
       let stop_value = 5.2 * expected
       set stop = "$&stop_value"

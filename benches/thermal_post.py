@@ -36,11 +36,11 @@ def same(a, b):
 
 
 def read_dc(path):
-    """{supply: (temperatures, currents)} from the dc sweeps, -20 C and above.
+    """{supply: (temperatures, currents)} from the dc points, -20 C and above.
 
-    The two sweeps of a supply start from the same point at 30 C. Their two operating points there
-    converge apart by up to about 1e-4 (ff_hot), which is 0.04 C, so they must agree to 5e-4 and their
-    mean is kept.
+    The bench writes one operating point a temperature. A temperature given twice for a supply (the
+    two dc sweeps that earlier benches ran out from 30 C converged apart there by up to about 1e-4 at
+    ff_hot, which is 0.04 C) must agree to 5e-4, and the mean is kept.
     """
     sweeps = {}
     for fields in calib.read_table(path, DC_HEADER, 3):

@@ -42,13 +42,14 @@ XMR5 reference vss r4 vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 p
 XMRD reference reference vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pmos path test, high when a copy of four mirror units through pg and pc outruns a small copy
-* of b and a share of the reference that is about a third of the copy at every corner
+* of b and a share of the reference, 0.13 to 0.41 of the copy over the corners
 XMLP plead pg vdd vdd sky130_fd_pr__pfet_01v8 W=80 L=2 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMLC psense pc plead vdd sky130_fd_pr__pfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMLN psense b vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMLW psense reference vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* at L = 4 the share reached 0.7 of the copy at ff, 1.98 V and -20 C, and L = 8 cuts it by 40 %
+XMLW psense reference vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * a further share while the injector runs, so the injector never sits half on
-XMLH hold reference vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMLH hold reference vss vss sky130_fd_pr__nfet_01v8_lvt W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMLS psense kick hold vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * the cap holds psense low while a fast supply ramp couples it up through the copy's junctions
 XCP psense vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
@@ -60,44 +61,56 @@ XMUN nsense b vss vss sky130_fd_pr__nfet_01v8_lvt W=1 L=4 ad=0.29 as=0.29 pd=2.5
 * the cap to vdd starts nsense high on a fast power-up, which keeps the injector on
 XCN nsense vdd sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
-* nmos loop test, d2_low high while d2 sits more than about 45 mV under b
+* nmos loop test, d2_low high while d2 sits more than n U_T ln 4 under b, 69 mV at -20 C and 78 mV
+* at 105 C with the pfet's slope factor of about 2.3
 * the running core holds d2 within a few mV of b, but after a fast release r winds up, MN8 empties
 * it and the core sinks to a fifth of its current for tens of microseconds with both path tests met
 * a pmos pair of one unit against four, so the b side carries four fifths of the tail at rest
+* the pair stays small, because with 32 um2 units on two tail units nsense read the nmos path
+* present 6 us into a 1 us power-up at ss_cold, the injector let go early and the core took 224 us
 XMLT ltail pg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMLA d2_low d2 ltail vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLB1 lgood b ltail vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLB2 lgood b ltail vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLB3 lgood b ltail vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLB4 lgood b ltail vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLD lgood lgood vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLM d2_low lgood vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the load's offset counts 1.4 times at the input, so its units are W = 2, L = 8
+XMLD lgood lgood vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLM d2_low lgood vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* forcing pair test, xy_off high while x sits more than about n U_T ln 1.25 (7.5 mV at 30 C) over y
+* forcing pair test, xy_off high while x sits more than n U_T ln 1.25 over y, 11 mV at -20 C and
+* 15 mV at 105 C with the pfet's slope factor of about 2.3
 * below its settled current the core runs with x over y, also while d2 follows b and both paths
 * agree, as after a release at ff and 105 C with pc over its settled level
-* five units on x against four on y; W = 2, L = 4 units hold the 3-sigma offset near 4 mV
-XMXT xtail pg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMXA1 xgood x xtail vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXA2 xgood x xtail vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXA3 xgood x xtail vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXA4 xgood x xtail vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXA5 xgood x xtail vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXB1 xy_off y xtail vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXB2 xy_off y xtail vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXB3 xy_off y xtail vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXB4 xy_off y xtail vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* three tail units, because the larger pair and load would otherwise slow the test
+XMXT1 xtail pg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMXT2 xtail pg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMXT3 xtail pg vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* five units on x against four on y
+* W = 5, L = 12 units hold the pair's offset to 1.5 mV on the subthreshold set, and W = 6 units let
+* xy_off leave its rail 1 mV earlier
+XMXA1 xgood x xtail vdd sky130_fd_pr__pfet_01v8 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMXA2 xgood x xtail vdd sky130_fd_pr__pfet_01v8 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMXA3 xgood x xtail vdd sky130_fd_pr__pfet_01v8 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMXA4 xgood x xtail vdd sky130_fd_pr__pfet_01v8 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMXA5 xgood x xtail vdd sky130_fd_pr__pfet_01v8 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMXB1 xy_off y xtail vdd sky130_fd_pr__pfet_01v8 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMXB2 xy_off y xtail vdd sky130_fd_pr__pfet_01v8 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMXB3 xy_off y xtail vdd sky130_fd_pr__pfet_01v8 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMXB4 xy_off y xtail vdd sky130_fd_pr__pfet_01v8 W=5 L=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * one-to-one mirror load, so the trip point is set by the pair alone
-XMXD1 xgood xgood vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXD2 xgood xgood vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXD3 xgood xgood vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXD4 xgood xgood vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXD5 xgood xgood vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXM1 xy_off xgood vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXM2 xy_off xgood vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXM3 xy_off xgood vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXM4 xy_off xgood vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMXM5 xy_off xgood vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* its offset counts 1.5 times at the input, the ratio of the nfet's gm / I to the pfet's, so each
+* unit is W = 8, L = 8
+XMXD1 xgood xgood vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMXD2 xgood xgood vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMXD3 xgood xgood vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMXD4 xgood xgood vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMXD5 xgood xgood vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMXM1 xy_off xgood vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMXM2 xy_off xgood vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMXM3 xy_off xgood vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMXM4 xy_off xgood vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMXM5 xy_off xgood vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * test outputs to the rails
 * d2_low and xy_off reach only 0.45 V at ff, 1.62 V and 105 C, so each drives an lvt inverter with a

@@ -393,3 +393,24 @@ Fix: the calibration stores the mean of 16 counts at 30 C in each mode (4 ms in 
 precise mode), whose windows fall at different phases of the oscillator. The model's records with that
 mean read within -2.18 to 2.63 C at ff_hot in fast mode (Real-number model, Long records). The datasheet's
 calibration procedure says so.
+
+
+Mismatch samples and temperature sweeps took most of CI
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI run of 028397d did not finish within two hours on eight cores. Its run folders
+showed 4 to 6 minutes for each of the 60 mismatch samples (two benches of 30), about 7 minutes for
+each corner of the line-sensitivity sweep, and 17 to 19 minutes for each corner of the model bench.
+One mismatch sample run again by itself, with signoff's start-up file, took 285 s: 0.9 s for the
+operating point from the .nodeset at 30 C, then 135 s for the 11 points of the cold temperature sweep
+and 96 s for the 16 points of the hot one. ngspice stepped gmin at most points of a temperature sweep
+(60 notes in the sample's log), although each point starts next to its neighbour.
+
+Fix: the mismatch benches take an operating point from the .nodeset at each of the seven temperatures
+that their figures use (-20, -15, -10, 30, 95, 100 and 105 C); the same sample then took 36 s and
+printed the same ratios, errors, injector shares and sense distances to the last digit. The
+line-sensitivity bench takes operating points at 1.62, 1.8 and 1.98 V in place of a 37-point supply
+sweep (30 s at tt, 0.01002 %/V against 0.01002 %/V from the sweep in that CI run). The model and
+thermal benches take their fast-mode current from -20 (thermal: -25) to 105 C as one operating point
+every 5 C. The model bench at tt then took 11.5 minutes and printed the same figures within 1 % of
+the resolution (0.769 C/LSB against 0.776) and within 0.002 % of the frequency errors.

@@ -61,10 +61,13 @@ Two current comparisons read the core:
 - ``nsense`` (NMOS path present) is low when a copy of b sinks more than a quarter-unit copy
   through pg and pc sources. A core whose PMOS side runs while b lags reads as a missing path.
 
-The reference share on ``psense`` is about a third of the four-unit copy at every corner, so a
-core that runs at a fraction of its current also reads as missing. While the injector runs, a
-further share is switched onto ``psense``, which gives the release hysteresis so that the
-injector never sits half on.
+The reference share on ``psense`` is 0.13 to 0.41 of the four-unit copy over the corners, so a
+core that runs at a fraction of its current also reads as missing: under 20 % of it at ss, 1.62 V
+and -20 C, and under 56 % at ff, 1.98 V and -20 C, where the reference is largest. The share's
+devices are L = 8 um long. At L = 4 um the share reached 0.70 of the copy at ff and -20 C, and
+``psense`` kept only 1.5 sigma of its offset there. While the injector runs, a further share is
+switched onto ``psense``, which gives the release hysteresis so that the injector never sits half
+on.
 
 Injector
 ~~~~~~~~
@@ -86,19 +89,40 @@ V_GS above x. After a release from several times the settled current, r winds up
 MN7 then pulls pg down, and MN8 empties r again. The core then falls to a fifth of its current for
 some 40 us. Both paths carry the same small current in that state, so their agreement holds. A PMOS
 pair of one unit (gate d2) against four units (gate b), with a tail copied from pg and an NMOS mirror
-load, raises ``d2_low`` when d2 sits more than about n U_T ln 4 (39 to 58 mV from -20 to 105 C)
-under b. At rest the b side carries four fifths of the tail and ``d2_low`` sits within 10 mV of vss.
+load, raises ``d2_low`` when d2 sits more than n U_T ln 4 under b. The pfet_01v8's slope factor n is
+about 2.3 in weak inversion, so the trip point is 69 mV at -20 C and 78 mV at 105 C. At rest the b
+side carries four fifths of the tail and ``d2_low`` sits within 10 mV of vss.
+
+The pair's units stay at W = L = 2 um. With 32 um2 units on a doubled tail, ``nsense`` read the NMOS
+path present 6 us into a 1 us power-up at ss_cold, the injector let go at 1.2 times the current,
+and the core took 224 us to start. The load's offset counts 1.4 times at the input, so its units
+are W = 2 um, L = 8 um.
 
 Forcing pair test
 ~~~~~~~~~~~~~~~~~
 
-Under its settled current the core runs with x above y, by 10 to 36 mV at a third of the current.
+Under its settled current the core runs with x above y. Held at a fixed share of its current with
+pg forced, the core shows x 8 to 12 mV above y at 38 % of the current and 10 to 15 mV at 26 %.
 After a release at ff and 105 C the core sat at 30 % of its current for some 10 us with d2 on b and
-both paths in agreement, while pc stood above its settled level. A second PMOS pair, five W = 2 um,
-L = 4 um units on x against four on y, with a one-to-one NMOS mirror load and a tail copied from pg,
-raises ``xy_off`` when x is more than n U_T ln 1.25 (7.5 mV at 30 C) above y. The units are sized for
-a 3-sigma offset of about 4 mV, which keeps the trip point above zero and below the 13 mV that x
-shows at half the current.
+both paths in agreement, while pc stood above its settled level. A second PMOS pair, five units on
+x against four on y, with a one-to-one NMOS mirror load and a tail of three units copied from pg,
+raises ``xy_off`` when x is more than n U_T ln 1.25 above y: 11 mV at -20 C, 13 mV at 30 C and
+15 mV at 105 C, which is where the held core runs at 22 to 29 % of its current.
+
+The trip point is smallest at -20 C, so the pair is sized for the offset there. The pair's units are
+W = 5 um, L = 12 um (60 um2), and the load's W = 8 um, L = 8 um (64 um2). A load offset counts 1.5
+times at the input, the ratio of the nfet's gm / I_D to the pfet's in weak inversion, so the load
+needs as much area as the pair. Pair units of W = 6 um let ``xy_off`` leave its rail 1 mV earlier
+in simulation, so the units are 5 um wide.
+
+Three tail units keep the test faster than the earlier one of 8 um2 units on a single tail unit, in
+spite of the larger gates. With the cell's inputs held at the core's levels at ss, 1.62 V and
+-20 C, a 20 mV step of x over y switches ``xy_bad`` in 22 us against 36 us before, and the step
+back releases it in 14 us against 21 us. At 30 % of the current, 30 mV steps take 44 and 49 us
+against 66 and 63 us. At ff and 105 C the test is faster in the same way, except for the release at
+30 % of the current, which takes 54 us against 28 us. The larger loads of the loop test slow it by
+about a fifth, to 9 us for a 100 mV step of d2 under b at full current and 17 us for a 150 mV step
+at 30 % of it, at ss and -20 C.
 
 ``d2_low`` and ``xy_off`` peak at 0.6 to 1 V, which cannot cut a PMOS, so each drives a W = 4 um,
 L = 0.5 um NMOS that pulls ``okpre`` down.
@@ -164,34 +188,44 @@ inj_off_pct           injector current at the operating point, in per cent of I_
 Results
 -------
 
-Schematic figures from ``signoff sim signoff/skotem.toml startup startup_hold --corner CORNER`` with
-the re-sized core (I_U = 352 nA at tt). ``t_start_us`` of the ramps is counted from the supply
-crossing 1.62 V, so the 1 ms ramp, on which the core is within 1 % before that, reads 0.
+Schematic figures from ``signoff sim signoff/skotem.toml startup --corner CORNER --schematic`` and
+``signoff sim signoff/skotem.toml startup_hold --corner CORNER --schematic`` with the re-sized core
+(I_U = 352 nA at tt). ``t_start_us`` of the ramps is counted from the supply crossing 1.62 V, so the
+1 ms ramp, on which the core is within 1 % before that, reads 0.
 
 =========  ===========  ===========  ===========  ===========  ===========  ==========
 Corner     ramp 1 us    10 us        100 us       copy b       copy e       copy d
            t_start_us   t_start_us   t_start_us   t_start_us   t_start_us   t_start_us
 =========  ===========  ===========  ===========  ===========  ===========  ==========
-tt         106.1        97.7         60.1         108.7        104.5        26.9
-ss_cold    139.8        136.6        98.4         148.7        120.1        37.1
-ff_hot     75.6         52.7         31.1         67.0         67.0         19.0
+tt         116.8        99.4         60.8         109.8        105.8        27.0
+ss_cold    141.1        137.0        99.1         149.5        120.9        37.1
+ff_hot     102.0        100.6        31.4         68.2         68.2         18.9
 =========  ===========  ===========  ===========  ===========  ===========  ==========
 
 =========  ==============  ==============  ==========  ==========  ============  ============
 Corner     t_settle_us     t_settle_ramp   ok_rise_v   ok_fall_v   inj_peak_ua   inj_off_pct
            (b, e, d)       _us (1 us)      (1 ms)      (dip)       (b, e)
 =========  ==============  ==============  ==========  ==========  ============  ============
-tt         32.9 to 35.1    33.7            1.524       1.429       1.51          1.2e-5
-ss_cold    48.5 to 55.3    49.1            1.524       1.428       1.23          1.7e-7
-ff_hot     38.6 to 41.3    22.3            1.523       1.429       1.65          7.0e-4
+tt         30.9 to 35.2    32.1            1.523       1.444       1.41          1.2e-5
+ss_cold    46.4 to 55.5    46.0            1.526       1.443       1.22          1.7e-7
+ff_hot     36.1 to 41.2    17.9            1.523       1.438       1.68          7.0e-4
 =========  ==============  ==============  ==========  ==========  ============  ============
 
 ``ok_false_us`` is 0 in every run, and every run ends within 0.1 % of ``iref``. The injector releases
-(``t_release_us``) at 68.6 to 73.0 us at tt, 76.4 to 105.1 us at ss_cold and 39.6 us at ff_hot in
+(``t_release_us``) at 85.5 to 89.5 us at tt, 93.5 to 122.1 us at ss_cold and 51.0 us at ff_hot in
 copies b and e. On the 1 ms ramp core_ok rises at the floor (1.52 V), under the specified supply range,
-and the current reaches 0.1 % only 14 to 88 us after the ramp ends (``t_settle_ramp_us`` 167.5 at tt,
-78.9 at ss_cold, 241.3 at ff_hot), so the 64-cycle wait covers the start at a steady supply but not a
+and the current reaches 0.1 % only after the ramp ends (``t_settle_ramp_us`` 166.9 at tt, 77.3 at
+ss_cold, 240.7 at ff_hot), so the 64-cycle wait covers the start at a steady supply but not a
 conversion started while the supply is still ramping below 1.62 V.
+
+On the extracted block (``signoff run signoff/startup.toml``) the row block_startup reads 114.3, 99.0
+and 59.9 us at tt, 140.9, 136.6 and 99.2 us at ss_cold and 99.8, 109.5 and 31.3 us at ff_hot for the
+1 us, 10 us and 100 us ramps.
+
+On the 1 us ramp at ff_hot the core falls to about 30 % of its current after the injector's release
+and climbs back by itself, with ``xy_off`` holding core_ok low, which takes 102 us. With the
+reference share at L = 4 um ``psense`` fell in that state, the injector kicked again and the start
+took 75 us.
 
 Mismatch
 --------
@@ -202,6 +236,78 @@ distance of ``psense``, ``nsense``, ``kick``, ``d2_low``, ``xy_off`` and ``core_
 that a running core gives them (limit 0.1 V), each once per temperature, so a failing sample shows
 its own figures. The row ``startup_mismatch`` runs the 1 us ramp of ``benches/startup.sp`` in each of
 the 30 samples at tt.
+
+Margins of the tests
+~~~~~~~~~~~~~~~~~~~~
+
+Every test of ``core_ok`` keeps at least 4 sigma of its input-referred offset on the kit's
+subthreshold mismatch set between its trip point and the running core at -20 C, where the trip
+points are smallest. The set's vth0 and voff slopes act alike in weak inversion, so their root sums
+are used: 17.42 mV um for pfet_01v8, 7.76 for nfet_01v8 and 7.40 for nfet_01v8_lvt
+(``benches/mismatch_subvt.sp``). A pair's offset is the slope times the root of the summed inverse
+areas of its sides. A mirror load's offset is referred to the input by the ratio of the load's
+gm / I_D to the pair's at the trip point, which is 1.5 for the forcing-pair test and 1.4 for the loop
+test. The path tests compare currents, so each device moves its side's current by its offset times
+its gm / I_D, in proportion to its share of that side, and the margin is the logarithm of the ratio
+of the two saturated currents at rest over the resulting sigma.
+
+The trip points and the operating points come from the nominal models at tt and 1.8 V, ss and
+1.62 V, and ff and 1.98 V. A pair test trips in two steps. Its output leaves the rail by 0.1 V,
+which is the limit of the mismatch rows, and a few millivolts later the following inverter switches
+and pulls ``okpre`` down. The table gives both, the trip points at tt and the least margin at -20 C
+over the three processes.
+
+=============================  ======================  ======================  ==========  ===========
+Test                           Trip point at tt,       Running core at -20 C   Sigma       Margin at
+                               -20 / 30 / 105 C                                             -20 C
+=============================  ======================  ======================  ==========  ===========
+``xy_off`` leaves its rail     7.9 / 9.9 / 11.8 mV     x - y under 0.02 mV     1.77 mV     4.5
+``xy_off`` switches core_ok    11.2 / 13.2 / 15.0 mV   x - y under 0.02 mV     1.77 mV     6.3
+``d2_low`` leaves its rail     65.6 / 71.5 / 75.2 mV   b - d2 2.7 to 3.0 mV    10.5 mV     6.0
+``d2_low`` switches core_ok    68.5 / 74.3 / 77.9 mV   b - d2 2.7 to 3.0 mV    10.5 mV     6.3
+``psense``, injector off       copy equals sinks       copy 1.79 to 5.03       8.7 to      6.7
+                                                       times the sinks         9.4 %
+``psense``, injector running   copy equals sinks       copy 1.39 to 4.31       8.3 to      4.0
+                               and hold share          times the sinks         8.9 %
+``nsense``                     b copy equals the       b copy 3.39 to 4.58     15 %        8.1
+                               quarter-unit copy       times the copy
+=============================  ======================  ======================  ==========  ===========
+
+The least margins of ``xy_off`` and ``d2_low`` are the same at the three processes. That of
+``psense`` is at ff, where the reference share is largest, and that of ``nsense`` at ss. With the
+earlier sizes (forcing-pair units of 8 um2 with 16 um2 loads, loop-test loads of 4 um2, reference
+share at L = 4 um) the margins at -20 C were 1.8 for ``xy_off``, 5.0 for ``d2_low`` and 1.5 for
+``psense`` at ff.
+
+A scratch check drew the start-up cell alone 30 times on the subthreshold set at tt and -20 C, with
+its inputs held at the running core's levels, and swept x over y and d2 under b in each draw. The
+standard deviations of the trip points were 2.00 mV for ``xy_off`` and 11.0 mV for ``d2_low``, 13 %
+and 5 % above the estimates in the table. With them the least margins are 4.0 (``xy_off`` leaves
+its rail), 5.7 (``xy_off`` switches), 5.7 and 6.0 (``d2_low``). The logarithms of the path tests'
+current ratios spread by 0.105 (``psense``) and 0.143 (``nsense``), 9.9 and 9.5 sigma from the trip
+point. In 10 draws of the whole core and start-up at tt and -20 C, x - y spread by 0.44 mV and b - d2
+by 1.2 mV around 3.2 mV. Added to the drawn spread of the tests, they leave ``xy_off`` 4.0 sigma from
+its rail and 5.6 sigma from switching, and ``d2_low`` 5.6 sigma from its rail.
+
+Runs of the present cell
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 1 us ramp in the 30 samples of ``signoff sim signoff/skotem.toml startup --corner CORNER
+--schematic`` starts in 99.8 to 154.3 us at tt and 99.6 to 104.5 us at ff_hot. At ss_cold 28 samples
+start in 137.0 to 154.3 us, and samples 20 and 23 read 1e6, with core_ok high under half the current
+for 27 and 28 ns of the power-up. In sample 20 core_ok stood at 0.53 to 0.68 of a 0.57 to 0.61 V
+supply with okbar at 0.99 of it, which is the kit inverter's state described in doc/failures.rst
+(core_ok half high at 0.6 V, ss_cold). The same two seeds start in 143.3 and 140.8 us when the new
+tail units are listed after the output stage, so that the output stage draws the same mismatch as
+in the earlier cell, and in 141.2 and 140.5 us with the earlier cell. The row startup_mismatch runs
+at tt only.
+
+In ``signoff sim signoff/skotem.toml mismatch_subvt --corner tt --samples 10`` (extracted start-up,
+10 samples) ``sense_off_v`` is 0.030 to 0.043 V at every temperature. ``inj_pct`` is at most
+5.1e-4 % except in sample 7 at -20 C, where it reads 0.208 %. That sweep point had landed on the
+core's solution at 2.3 times the current and was taken again from a 300 us transient. ``kick``
+stood within 40 mV of vss at the start and at the end of that transient, so the injector's switches
+were off and the reading is the replica of MI2 and MI4 while i1 and i2 settle.
 
 In the 30-sample run at tt (``signoff sim signoff/skotem.toml mismatch --corner tt``, schematic) one
 sample read 206 C at -20 C with the injector at 346 % of I_U and core_ok low. Its sweep point had
@@ -218,3 +324,5 @@ Open items
 - A conversion started while the supply still ramps under 1.62 V can see a current that is not yet
   within 0.1 %, as described under Results.
 - ``ok_rise_v``, ``ok_fall_v``, ``t_release_us`` and ``inj_peak_ua`` are printed without rows.
+- core_ok can stand at mid-supply for tens of nanoseconds near 0.6 V on a 1 us ramp at ss_cold,
+  depending on the output stage's mismatch (2 of 30 samples), as described under Mismatch.

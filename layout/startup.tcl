@@ -358,10 +358,10 @@ set y [row inj p 0 [expr {$y + 2.6}] {
 set yk [expr {$y + 2.6}]
 set y [row sense p 0 $yk {
     {MUN nfet_01v8_lvt 1 4 nsense b vss}
-    {MLH nfet_01v8_lvt 0.42 4 hold reference vss}
+    {MLH nfet_01v8_lvt 0.42 8 hold reference vss}
     {MLS nfet_01v8 0.5 1 psense kick hold}
     {MLN nfet_01v8_lvt 0.42 4 psense b vss}
-    {MLW nfet_01v8_lvt 1 4 psense reference vss}
+    {MLW nfet_01v8_lvt 1 8 psense reference vss}
 }]
 
 # path and tail units
@@ -372,8 +372,11 @@ set y [row tall n 0 $ytall {
     {MLP pfet_01v8 80 2 plead pg vdd}
     {MLC pfet_01v8 40 1 psense pc plead}
     {MLT pfet_01v8 20 2 ltail pg vdd}
-    {MXT pfet_01v8 20 2 xtail pg vdd}
+    {MXT1 pfet_01v8 20 2 xtail pg vdd}
+    {MXT2 pfet_01v8 20 2 xtail pg vdd}
+    {MXT3 pfet_01v8 20 2 xtail pg vdd}
 }]
+set xbus [expr {$rowend(tall) + 1.2}]
 link nsense $pos(MUC,d)
 link psense $pos(MLC,d)
 
@@ -412,14 +415,15 @@ htrack [expr {$xv - 0.2}] [expr {$xn + 0.13}] $hn
 set xt [plate 7 -15.0 [expr {$hn + 3.0}]]
 htrack [expr {$xt - 0.2}] -2.5 [expr {$hn + 3.0}]
 via2 -2.7 [expr {$hn + 3.0}]
-set xcap [expr {$rowend(sense) + 6.5}]
+# the cap stands far enough east that its top-plate via stack clears the pc strap
+set xcap [expr {max($rowend(sense) + 6.5, $xbus + 9.9)}]
 lassign [mim 5 5 $xcap $hp west] xv yv
 htrack $pos(MLW,d) [expr {$xv + 0.2}] $hp
 set xt [plate 5 $xcap $trk(sense,vss)]
 htrack $rowend(sense) [expr {$xt + 0.2}] $trk(sense,vss)
 
 # detectors beside the tall units
-set dx 27.4
+set dx [expr {$xbus + 5.0}]
 set y [row d2p n $dx [expr {$ytall - 0.8}] {
     {dummy pfet_01v8 2 2 vdd vdd vdd}
     {MLB1  pfet_01v8 2 2 lgood b ltail}
@@ -431,8 +435,8 @@ set y [row d2p n $dx [expr {$ytall - 0.8}] {
 }]
 set yd [expr {$y + 2.6}]
 set y [row detN p $dx $yd {
-    {MLD  nfet_01v8 1 4 lgood lgood vss}
-    {MLM  nfet_01v8 1 4 d2_low lgood vss}
+    {MLD  nfet_01v8 2 8 lgood lgood vss}
+    {MLM  nfet_01v8 2 8 d2_low lgood vss}
     {MLI1 nfet_01v8_lvt 2 0.5 d2_okn d2_low vss}
     {MLI3 nfet_01v8 0.5 0.5 d2_bad d2_okn vss}
     {MXI3 nfet_01v8 0.5 0.5 xy_bad xy_okn vss}
@@ -449,27 +453,27 @@ set y [row invP n $dx [expr {$y + 2.6}] {
 # Five units against five have no common centroid in one row, so the a side sits 0.2 of a pitch
 # to the left of the b side.
 set units {}
-lappend units {dummy nfet_01v8 2 8 vss vss vss}
+lappend units {dummy nfet_01v8 8 8 vss vss vss}
 set a 0
 set b 0
 foreach side {a b b a a b b a a b} {
     if {$side eq "a"} {
-        lappend units [list MXD[incr a] nfet_01v8 2 8 xgood xgood vss]
+        lappend units [list MXD[incr a] nfet_01v8 8 8 xgood xgood vss]
     } else {
-        lappend units [list MXM[incr b] nfet_01v8 2 8 xy_off xgood vss]
+        lappend units [list MXM[incr b] nfet_01v8 8 8 xy_off xgood vss]
     }
 }
-lappend units {dummy nfet_01v8 2 8 vss vss vss}
+lappend units {dummy nfet_01v8 8 8 vss vss vss}
 set y [row xyn p $dx [expr {$y + 2.6}] $units]
 
 # xy pair, x and y units alternating
 set units {}
-lappend units {dummy pfet_01v8 2 4 vdd vdd vdd}
+lappend units {dummy pfet_01v8 5 12 vdd vdd vdd}
 for {set i 1} {$i <= 5} {incr i} {
-    lappend units [list MXA$i pfet_01v8 2 4 xgood x xtail]
-    if {$i < 5} { lappend units [list MXB$i pfet_01v8 2 4 xy_off y xtail] }
+    lappend units [list MXA$i pfet_01v8 5 12 xgood x xtail]
+    if {$i < 5} { lappend units [list MXB$i pfet_01v8 5 12 xy_off y xtail] }
 }
-lappend units {dummy pfet_01v8 2 4 vdd vdd vdd}
+lappend units {dummy pfet_01v8 5 12 vdd vdd vdd}
 set y [row xyp n $dx [expr {$y + 2.6}] $units]
 
 # detector nets
@@ -484,10 +488,10 @@ link xy_off [expr {$dx + 23.8}]
 link xgood $pos(MXA2,d)
 
 # nets that cross between the tall units and the detectors
-link xtail 22.4
-link b 23.6
-link pg 24.8
-link pc 26.0
+link xtail $xbus
+link b [expr {$xbus + 1.2}]
+link pg [expr {$xbus + 2.4}]
+link pc [expr {$xbus + 3.6}]
 
 # bias and rails
 link reference -3.9
@@ -497,7 +501,7 @@ link vref 33.0 {cmpN outN}
 link vref -5.1 {outN MSW inj}
 link vss -1.5 {MR pockets refN cmpN outN MSW inj sense}
 link vdd -2.7 {MR pockets cmpP outP tall}
-set east [expr {$rowend(xyn) + 1.5}]
+set east [expr {max($rowend(xyn), $rowend(xyp)) + 1.5}]
 link vss $east {inj detN xyn}
 link vdd [expr {$east + 1.2}] {outP d2p invP xyp}
 
@@ -505,9 +509,9 @@ link vdd [expr {$east + 1.2}] {outP d2p invP xyp}
 pin vss metal3 -1.5 $trk(sense,vss)
 pin vdd metal3 -2.7 $trk(tall,vdd)
 pin vref metal3 -5.1 $trk(inj,vref,gate)
-pin b metal3 23.6 $trk(sense,b,gate)
-pin pg metal3 24.8 $trk(inj,pg)
-pin pc metal3 26.0 $trk(inj,pc)
+pin b metal3 [expr {$xbus + 1.2}] $trk(sense,b,gate)
+pin pg metal3 [expr {$xbus + 2.4}] $trk(inj,pg)
+pin pc metal3 [expr {$xbus + 3.6}] $trk(inj,pc)
 pin x metal2 $pos(MXA1,g) $trk(xyp,x,gate)
 pin y metal2 $pos(MXB1,g) $trk(xyp,y,gate)
 pin d2 metal2 $pos(MLA,g) $trk(d2p,d2,gate)

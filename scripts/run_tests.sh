@@ -20,7 +20,7 @@ step() {
 step unit-test make --no-print-directory unit-test
 step rtl-test make --no-print-directory rtl-test
 for config in "$@"; do
-  step "signoff run $config" signoff run "$config" -j "${SIGNOFF_JOBS:-8}"
+  step "signoff run $config" signoff run "$config" -j "${SIGNOFF_JOBS:-$(nproc)}"
 done
 
 echo "== signoff/pending"
