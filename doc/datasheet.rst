@@ -71,6 +71,13 @@ clk_ref             1 MHz                           the windows are counted in i
 Process             SKY130 tt, ss, ff               with the MIM capacitor at its corners
 ==================  ==============================  ==================================================
 
+The accuracy assumes that VREF is the same at every reading as at the 30 C calibration. The ramp
+reaches VREF once a period, so f is proportional to 1 / VREF, and a drift e of VREF from its value at
+calibration reads as an error of about (e / VREF) T / p, where T is the absolute temperature and p
+is the exponent of the unit current in T, 0.7253 at tt (thermal bench, extracted core, clean-clone CI
+run of 028397d): about 0.58 C per mV at 105 C and 0.39 C per mV at -20 C. Every bench drives VREF from 0.9 V through 10 kOhm; a higher source impedance has not been
+simulated.
+
 Conversion timing
 -----------------
 

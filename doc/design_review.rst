@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work, again later for five further cases (C1 to C5), and once more
-after the first whole circuit had landed (R11 to R21); C6 was found by the model's long records. Each row
+after the first whole circuit had landed (R11 to R21), and again after the drawn design had landed
+(R22 to R28); C6 was found by the model's long records. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it
 with its status. Status names the signoff bench and whether it is met, listed in signoff/pending, or not
 built yet.
@@ -194,3 +195,61 @@ built yet.
        ptat_core_schematic, a renamed copy of the schematic core.
      - rgc_loop at every corner on the extracted core, with its check of the probe copy against the
        cell; mismatch, 30 samples.
+   * - R22
+     - signoff's mismatch draw varies vth0 alone, but the core's PMOS units and forcing pair run in weak
+       inversion, where the kit's subthreshold mismatch set also varies voff. With those slopes the
+       drawn core read 6.55 C of 3 sigma at -20 C and 6.25 C at 105 C; precise mode was not judged.
+     - blocks the mismatch rows on the kit's weak-inversion data
+     - A second mismatch bench on the subthreshold set, both modes; groups re-sized from a budget on
+       that set (doc/ptat_core.rst, Mismatch on the subthreshold set).
+     - mismatch_subvt, 30 samples at tt, both modes, six project rows. Built; the four error rows are
+       listed in signoff/pending (drawn core about 4.9 C at -20 C). Attempt 1 (stacked feeds and SC1
+       bottom, 16-unit pair) read -3.15 / 3.28 C on the schematic and is not yet drawn.
+   * - R23
+     - core_ok's test of x over y tripped at n U_T ln 1.25 with a W 2, L 4 pair whose offset was about
+       4 mV on the subthreshold set, so some parts would hold core_ok low in the cold.
+     - blocks start-up and every reading in the cold for a share of parts
+     - Pair of W 5, L 12 units with W 8, L 8 loads and a three-unit tail; d2_low's loads W 2, L 8;
+       psense's reference share at L = 8 (doc/startup.rst). About 4 sigma or more at -20 C on the
+       subthreshold set in the cell's own Monte Carlo.
+     - mismatch_subvt_sense_rail and mismatch_subvt_injector_off in every sample at -20, 30 and 105 C;
+       startup and startup_hold at every corner. Status in the CI run below.
+   * - R24
+     - No bench drives trim above code 0; at code 3 the thermal bench, read through the one typical
+       curve, gave -0.71 C at tt and -3.20 C at ss_cold.
+     - blocks accuracy for every part whose trim pins are used
+     - Not built yet: each code through its own curve, or f t_o made independent of the code.
+     - Listed in signoff/pending (trim-codes).
+   * - R25
+     - A change from precise to fast mode waits out the open precise window (4241 us in Icarus).
+     - blocks fast mode's purpose
+     - Not built yet: a caught mode change closes and drops the open window.
+     - Listed in signoff/pending (mode-change-latency).
+   * - R26
+     - CI took 3634 s on 8 cores, about 350 core-minutes, and more with the model, flow and
+       subthreshold benches; CI may run on 2 cores within 2 hours.
+     - blocks landing within the CI limit on a small machine
+     - Mismatch, line-sensitivity, model and thermal benches take operating points in place of
+       temperature and supply sweeps that stepped gmin at most points (doc/failures.rst); sign-off
+       runs on every core of the machine; the whole-circuit benches start first.
+     - CI wall time in the README; listed in signoff/pending (ci-time) until it is within 30 minutes on
+       8 cores and 100 on 2.
+   * - R27
+     - The whole-circuit decks count more edges than the thermal bench's frequencies give (+0.57, +0.36
+       and +1.14 % at tt, ss_cold and ff_hot in the clean-clone run of 66c84dd), which does not cancel
+       in the ratio.
+     - risks every whole-circuit reading away from tt
+     - Not built yet. Measured at tt and 30 C on scratch copies of the top deck of the CI run of
+       028397d, 30 us each, frequency over osc_clk's rises 10 to 50: gear without bypass at reltol
+       1e-3 and a 1 ns step, at 1e-4 and 2 ns, and at 1e-4 with trtol 7 and 20 ns agree within 0.01 %.
+       The whole-circuit settings (bypass at reltol 1e-5) read 0.34 % higher in 235 s; bypass at reltol
+       1e-4 read 0.05 % higher (10 ns) and 0.10 % lower (50 ns) in 380 s; gear at 1e-3 with trtol 7
+       without bypass 0.11 % higher in 329 s; bypass at 1e-3 read 1.2 to 1.3 % higher and the
+       trapezoidal rule without bypass 1.6 % higher.
+     - Listed in signoff/pending (whole-circuit-agreement).
+   * - R28
+     - The skewed corners are not among the three corners: the thermal bench at fs, calibrated at 1.8 V
+       and read at 1.62 V from a 1.98 V lot, read -3.59 C near 95 C in fast mode.
+     - risks accuracy for a skewed lot
+     - Not built yet: sf and fs at both supply ends join the crossings.
+     - Listed in signoff/pending (skewed-corners).

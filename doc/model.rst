@@ -28,7 +28,7 @@ with the schematic comparator and reset switch, at the corner's process, supply 
 =============== ================================================================================
 Parameter       Source
 =============== ================================================================================
-I_U(T)          dc temperature sweep of the fast-mode ramp current, ramp held at 0.45 V, 5 C steps
+I_U(T)          fast-mode ramp current at an operating point every 5 C, ramp held at 0.45 V
                 from -20 to 105 C, divided by k_fast
 k_fast          64 / 24, the fast-mode units of the mirror over the core's
 k_precise       k_fast times the precise-to-fast current ratio at 30 C

@@ -30,7 +30,7 @@ Port          Direction  Function
 vdd, vss      supply     1.62 to 1.98 V
 ramp          inout      ramp node, driven by the mirror's output leg (iout)
 vref          input      reference, 0.9 V, from outside the macro
-ibias         input      about 1 uA from the six bias legs of the output mirror
+ibias         input      about 1 uA from the eight bias legs of the output mirror
 osc_clk       output     one pulse a period, rail to rail
 ============  =========  =================================================
 

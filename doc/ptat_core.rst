@@ -190,8 +190,8 @@ signoff's draw varies vth0 alone. The kit's subthreshold mismatch set also varie
 inversion shifts the current exactly as vth0 does, so ``benches/mismatch_subvt.sp`` runs the mismatch
 deck with each vth0 slope raised to the root sum of the two: 17.42 mV um for pfet_01v8 (against 5.856),
 7.76 for nfet_01v8 and 7.40 for nfet_01v8_lvt. Both benches share ``benches/mismatch_body.inc``, which
-places one output mirror in each mode on the core's gates, so one pair of temperature sweeps gives the
-ramp current of both modes. Each prints the error of each mode at -20 and 105 C, and ``err_m20_c`` and
+places one output mirror in each mode on the core's gates, so one operating point at each temperature
+gives the ramp current of both modes. Each prints the error of each mode at -20 and 105 C, and ``err_m20_c`` and
 ``err_105_c`` carry the worse mode of the sample.
 
 The budget below comes from ``python3 scripts/core_sensitivity.py budget GROUP ... legs --set subvt

@@ -2,7 +2,7 @@
 
 // Real-number model of the analog macro: PTAT core, output mirror and relaxation oscillator.
 //
-//   I_U(T)  = table from the core's dc sweep, interpolated linearly
+//   I_U(T)  = table from the core's operating points every 5 C, interpolated linearly
 //   I_ramp  = k_mode (1 + trim / 8) I_U(T)
 //   T_osc   = C V_REF / I_ramp + t_o,mode      that is  f = k I_U / (C V_REF) (1 - f t_o)
 //

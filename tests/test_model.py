@@ -253,3 +253,27 @@ class Icarus(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Conversion(unittest.TestCase):
+    CURVE = {"fast": ([-20.0, 30.0, 105.0], [0.8, 1.0, 1.3]), "precise": ([-20.0, 30.0, 105.0], [0.8, 1.0, 1.3])}
+
+    def rows(self, counts):
+        return [(t, 0.0, count, 246.0) for t, count in zip((-20.0, 30.0, 105.0), counts)]
+
+    def test_readings_at_three_temperatures(self):
+        import model_conversion
+        result = {"fast": self.rows((800, 1000, 1300)), "precise": self.rows((1600, 2000, 2600))}
+        table = model_conversion.conversions(result, {"fast": 1000.0, "precise": 2000.0}, self.CURVE)
+        self.assertEqual([(m, t, c) for m, t, c, _ in table][:3], [("fast", -20.0, 800), ("fast", 30.0, 1000),
+                                                                    ("fast", 105.0, 1300)])
+        self.assertEqual([round(r, 6) for *_, r in table], [-20.0, 30.0, 105.0] * 2)
+        # a stored mean 10 % over the 30 C count reads that count as (1000 / 1100 - 0.8) / 0.2 * 50 - 20 C
+        table = model_conversion.conversions(result, {"fast": 1100.0, "precise": 2000.0}, self.CURVE)
+        self.assertAlmostEqual(table[1][3], 7.2727, places=3)
+
+    def test_missing_temperature_fails(self):
+        import model_conversion
+        result = {"fast": self.rows((800, 1000, 1300))[:2], "precise": self.rows((1600, 2000, 2600))}
+        with self.assertRaises(ValueError):
+            model_conversion.conversions(result, {"fast": 1000.0, "precise": 2000.0}, self.CURVE)

@@ -58,7 +58,8 @@ the extracted blocks, and every row was met there (doc/crossings.rst).
 
 ## Fresh machine
 
-Run one whole-circuit conversion at typical (fast mode, -20, 30 and 105 C) and print the readings:
+Convert through the real-number model at the three corners, -20, 30 and 105 C in both modes, and print
+each count and its reading after calibration at 30 C (a few seconds; needs Icarus Verilog):
 
     make conversion
 
@@ -66,12 +67,15 @@ Pass the tests (unit tests, directed RTL tests, then `signoff run` on every conf
 
     bash .ci/run
 
-`make test` is the same test command without the tool checks and installs of `.ci/run`.
+`make test` is the same test command without the tool checks and installs of `.ci/run`. The model's
+parameter files in model/params/ are copies of the model bench's parameter files from a sign-off run,
+and `make -j3 model-params` makes them again (about 12 minutes a corner). `make conversion-transistor`
+runs the three whole-circuit fast-mode conversions at typical instead (-20, 30 and 105 C side by side,
+about half an hour on three cores) and prints their readings.
 
-CI ran on ced5b93 in 3455 s on 8 cores and passed. That is over its 30-minute aim, and the case is
-listed in signoff/pending: nine whole-circuit transients (top at three corners, top_tt at three
-temperatures, the two mode-change runs and the power bench) each run for 16 to 26 minutes, side by
-side with the 30 mismatch samples and the other benches.
+CI ran on ced5b93 in 3455 s on 8 cores and passed; later runs with the model, flow and subthreshold
+mismatch benches took over two hours until the benches were made cheaper (doc/failures.rst). CI time
+is listed in signoff/pending until it is within 30 minutes on 8 cores and 100 minutes on 2.
 
 ## Sign-off
 
