@@ -99,7 +99,9 @@ foreach supply $supplies
   * points and took about 10 s a point
   * At ff, 1.98 V and -15 C a sweep lost its operating point in either direction and every fallback
   * failed. 1 pS from every node to ground (gshunt, as gmin is across every junction) lets it
-  * converge; it is taken off again for the transients.
+  * converge. The transients keep 1 fS, a millionth of the least unit current per volt: with the
+  * blocks' parallel units merged, the operating point of the transient at tt, -20 C, precise mode
+  * failed without it (gmin and source stepping alike), and converged with it.
   option gshunt = 1e-12
   alter vmode = $supply
   alter vfix = 0
@@ -125,7 +127,7 @@ foreach supply $supplies
     echo "$celsius_value $supply $&current" >> thermal_dc.txt
     let point = point + 1
   end
-  option gshunt = 0
+  option gshunt = 1e-15
 
   * comparator offset at the corner's supply
   if abs($supply - $corner_supply) < 0.001
@@ -140,7 +142,7 @@ foreach supply $supplies
       let vos = v(vref) - v(fix_out)
       echo "$celsius $&vos" >> thermal_vos.txt
     end
-    option gshunt = 0
+    option gshunt = 1e-15
     alter vfix = 0
     alter ffix gain = 0
   end
@@ -149,6 +151,7 @@ foreach supply $supplies
   * 3.5 us holds two periods at 0.65 MHz, the osc_precise_mhz row.
   if $charge = 0
     reset
+    option gshunt = 1e-15
     alter vfix = 0
     alter ffix gain = 0
     alter rhold = 1e12
@@ -175,6 +178,7 @@ foreach supply $supplies
   foreach celsius $temperatures
     foreach level 0 1
       reset
+      option gshunt = 1e-15
       alter vfix = 0
       alter ffix gain = 0
       alter rhold = 1e12

@@ -245,7 +245,9 @@ built yet.
        The whole-circuit settings (bypass at reltol 1e-5) read 0.34 % higher in 235 s; bypass at reltol
        1e-4 read 0.05 % higher (10 ns) and 0.10 % lower (50 ns) in 380 s; gear at 1e-3 with trtol 7
        without bypass 0.11 % higher in 329 s; bypass at 1e-3 read 1.2 to 1.3 % higher and the
-       trapezoidal rule without bypass 1.6 % higher.
+       trapezoidal rule without bypass 1.6 % higher. With the blocks' parallel units merged
+       (scripts/merge_parallel.py) the whole-circuit settings took 58 s, bypass at reltol 1e-4 and
+       10 ns 129 s (0.06 % high), and the tight settings 185 s (2.12812 against 2.12813 MHz).
      - Listed in signoff/pending (whole-circuit-agreement).
    * - R28
      - The skewed corners are not among the three corners: the thermal bench at fs, calibrated at 1.8 V

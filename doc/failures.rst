@@ -414,3 +414,47 @@ sweep (30 s at tt, 0.01002 %/V against 0.01002 %/V from the sweep in that CI run
 thermal benches take their fast-mode current from -20 (thermal: -25) to 105 C as one operating point
 every 5 C. The model bench at tt then took 11.5 minutes and printed the same figures within 1 % of
 the resolution (0.769 C/LSB against 0.776) and within 0.002 % of the frequency errors.
+
+
+Whole-circuit transients took 35 to 40 minutes each
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the sweeps above were mended, the clean-clone CI run of f6344ca was stopped after 67 minutes on
+eight cores: its seven whole-circuit transients then running (top at three corners, top_tt at three
+temperatures, the power bench) had each run for 35 to 40 minutes of CPU, and the mode-change bench,
+two more such transients under a 30-minute limit, had not started. Each transient evaluated about 1,100 kit transistors
+at every time point, and 738 of them were the core's units: Magic extracts each unit of a drawn array
+as a device of its own, and the core's groups are arrays of up to 48 units in parallel.
+
+Fix: the benches of signoff/skotem.toml simulate each drawn block's extracted netlist with every group
+of parallel units (same gate, body, W, L and pair of source and drain nets) merged into one instance
+of m = mult = its count, whose drain and source areas and perimeters are the units' means, so that
+the junctions are the units' sum (scripts/merge_parallel.py, run by make build; signoff matches each
+netlist against its schematic). The core's 738 units are 124 instances, the start-up's 103 are 78 and
+the mirror's 207 are 68. On copies of run folders of that CI run at tt: the line-sensitivity deck
+took 3.4 s against 36 s and gave the same three currents within 1e-6; the top deck, 30 us at the
+whole-circuit settings, took 58 s against 235 s, and its frequency over 40 periods read 2.1368 MHz
+against 2.1353 MHz (0.07 %, within the spread of those settings' bypass); at tight settings without
+bypass (gear, reltol 1e-4, trtol 7, 20 ns) it took 185 s against 552 s and read 2.12812 MHz against
+2.12813 MHz. A mismatch draw gives a
+merged group the spread of the mean of its units through mult, as the kit's models do for parallel
+units; the mismatch benches still draw the schematic core unit by unit, and two samples with the
+merged mirror and start-up read 0.774 and -0.058 C against 0.760 and -0.055 C with their units drawn
+one by one.
+
+
+A thermal transient's operating point failed with the merged netlists
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the clean-clone CI run of 9ce388b, the first netlists with merged parallel units, the thermal
+bench at tt could not find the operating point of its first oscillator transient (precise mode,
+-20 C): gmin stepping and source stepping failed alike, the transient fallback is off on purpose,
+and every later figure of that corner was lost, so the accuracy, slope and model-fit rows were not
+measured there. The same operating point alone failed again in a copy of the run folder, and
+converged with 1 fS from every node to ground (gshunt), a millionth of the least unit current per
+volt.
+
+Fix: the thermal bench keeps gshunt at 1e-15 in its transients (1e-12 in its operating points, as
+before). Its rows then met at all three corners with the merged netlists (signoff sim, thermal):
+accuracy -0.32 to 0.05 C at tt, -2.16 to 0.34 C at ss_cold and -1.27 to 1.38 C at ff_hot, against
+-0.32 to 0.05, -2.15 to 0.32 and -1.23 to 1.39 C before the merge.

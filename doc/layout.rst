@@ -70,8 +70,10 @@ Start-up
 
 .. image:: layout_startup.png
 
-The start-up covers 34,456 um2 and carries 1,357 fF of wiring. No signal net carries more than 60 fF
-but vref, pg, pc and b, and okbar carries 8.5 fF.
+The start-up covers 43,073 um2 (signoff run of startup.toml in the clean-clone CI run of 9ce388b). The
+wiring figures that follow were read from the extraction of the earlier drawing of 34,456 um2, before
+core_ok's tests were re-sized (doc/startup.rst), and have not been read again: 1,357 fF of wiring, no
+signal net over 60 fF but vref, pg, pc and b, and 8.5 fF on okbar.
 
 Only a few pairs in the start-up need matching, and each stands between dummies in a ring of its own:
 the brown-out comparator's pair MFA and MFB and its load MFC and MFD, MLA in the centre of MLB1 to MLB4,
