@@ -118,11 +118,12 @@ Characteristics
 ---------------
 
 Every row of the specification with its figure at each corner. The figures come from the sign-off run
-named in the table's first line: the model rows from the real-number model whose parameters that run
+of the clean-clone CI run of commit 1d68dd4 (``make datasheet-table``): the model rows from the real-number model whose parameters that run
 took from the extracted blocks, the logic rows from Icarus, the flow rows from the routed controller,
-and the rest from transistor benches that simulate the extracted core, start-up and mirror with the
-schematic comparator and reset switch (the mismatch rows use the schematic core). A blank cell was not
-run at that corner.
+and the rest from transistor benches that simulate the extracted core, start-up and mirror, each
+group of parallel units merged into one instance, with the schematic comparator and reset switch (the
+mismatch rows use the schematic core). A 3-sigma row gives the mean less and plus three sigma of its
+samples. A blank cell was not run at that corner.
 
 .. include:: datasheet_rows.rst
 
@@ -130,11 +131,12 @@ Curves
 ------
 
 The curves were drawn by ``make datasheet-plots`` from the run folders of the clean-clone CI run of
-commit 028397d, whose thermal, mismatch and model benches completed at every corner.
+commit 1d68dd4.
 
 .. figure:: curve_unit_current.png
 
-   Unit current I_U against temperature at the three corners (model bench's dc sweep, extracted core).
+   Unit current I_U against temperature at the three corners (model bench's operating points every 5 C,
+   extracted core).
 
 .. figure:: curve_frequency.png
 

@@ -203,8 +203,9 @@ built yet.
      - A second mismatch bench on the subthreshold set, both modes; groups re-sized from a budget on
        that set (doc/ptat_core.rst, Mismatch on the subthreshold set).
      - mismatch_subvt, 30 samples at tt, both modes, six project rows. Built; the four error rows are
-       listed in signoff/pending (drawn core about 4.9 C at -20 C). Attempt 1 (stacked feeds and SC1
-       bottom, 16-unit pair) read -3.15 / 3.28 C on the schematic and is not yet drawn.
+       listed in signoff/pending: the drawn core read -6.56 / 6.24 C in fast mode and -6.58 / 6.33 C in
+       precise mode (clean-clone CI run of 9ce388b). Attempt 1 (stacked feeds and SC1 bottom, 16-unit
+       pair) read -3.15 / 3.28 C on the schematic and is not yet drawn.
    * - R23
      - core_ok's test of x over y tripped at n U_T ln 1.25 with a W 2, L 4 pair whose offset was about
        4 mV on the subthreshold set, so some parts would hold core_ok low in the cold.
@@ -213,7 +214,12 @@ built yet.
        psense's reference share at L = 8 (doc/startup.rst). About 4 sigma or more at -20 C on the
        subthreshold set in the cell's own Monte Carlo.
      - mismatch_subvt_sense_rail and mismatch_subvt_injector_off in every sample at -20, 30 and 105 C;
-       startup and startup_hold at every corner. Status in the CI run below.
+       startup and startup_hold at every corner. In the clean-clone CI run of 9ce388b the sense nodes
+       sat within 0.049 V of their rails in every sample on the subthreshold set (0.115 V before) and
+       0.044 V on signoff's draw, met; the injector read 0.08 to 0.13 % at -20 C in two samples on the
+       subthreshold set and one on signoff's draw, each at a point taken again in a transient after
+       its operating point left the rails, listed in signoff/pending; startup met (worst 147 us at ss_cold,
+       172 us in the mismatch samples at tt), and so did startup_hold (155 us at ss_cold).
    * - R24
      - No bench drives trim above code 0; at code 3 the thermal bench, read through the one typical
        curve, gave -0.71 C at tt and -3.20 C at ss_cold.
@@ -231,9 +237,14 @@ built yet.
      - blocks landing within the CI limit on a small machine
      - Mismatch, line-sensitivity, model and thermal benches take operating points in place of
        temperature and supply sweeps that stepped gmin at most points (doc/failures.rst); sign-off
-       runs on every core of the machine; the whole-circuit benches start first.
+       runs on every core of the machine; the extracted blocks are simulated with their parallel units
+       merged into one instance a group; the mode change's bench leads the project's rows.
      - CI wall time in the README; listed in signoff/pending (ci-time) until it is within 30 minutes on
-       8 cores and 100 on 2.
+       8 cores and 100 on 2. The clean-clone CI run of 9ce388b, the first with merged parallel units
+       (scripts/merge_parallel.py), took 2699 s on 8 cores; no run on 2 cores has been measured. Its
+       longest bench was power (32 minutes); a copy of its deck read the mean power over the first 13,
+       27, 40 and 54 periods as 29.977, 29.983, 29.995 and 30.004 uW, so a stretch of 13 periods would
+       hold within 0.1 %; the stretch is not yet shortened.
    * - R27
      - The whole-circuit decks count more edges than the thermal bench's frequencies give (+0.57, +0.36
        and +1.14 % at tt, ss_cold and ff_hot in the clean-clone run of 66c84dd), which does not cancel

@@ -457,4 +457,4 @@ volt.
 Fix: the thermal bench keeps gshunt at 1e-15 in its transients (1e-12 in its operating points, as
 before). Its rows then met at all three corners with the merged netlists (signoff sim, thermal):
 accuracy -0.32 to 0.05 C at tt, -2.16 to 0.34 C at ss_cold and -1.27 to 1.38 C at ff_hot, against
--0.32 to 0.05, -2.15 to 0.32 and -1.23 to 1.39 C before the merge.
+-0.32 to 0.05, -2.15 to 0.32 and -1.23 to 1.39 C in the clean-clone CI run of ced5b93.

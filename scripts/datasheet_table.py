@@ -58,10 +58,25 @@ def cell(figures, row):
 
 
 def source(row, netlist):
-    if row["figure"].startswith("model."):
+    """What a row's figure was simulated on, from signoff's netlist label of the row.
+
+    signoff labels a run "schematic" when any block of it is a schematic, as the comparator, the reset
+    switch and the kit cells always are in signoff/skotem.toml, whose drawn blocks are extracted; the
+    mismatch benches place the schematic core.
+    """
+    figure = row["figure"]
+    if figure.startswith("model."):
         return "model"
-    if row["figure"].startswith(("logic_tb.", "flow.")):
-        return "RTL" if row["figure"].startswith("logic_tb.") else "routed layout"
+    if figure.startswith("logic_tb."):
+        return "RTL"
+    if figure.startswith("flow."):
+        return "routed layout"
+    if netlist == "layout":
+        return "extracted layout"
+    if netlist == "schematic":
+        if figure.startswith("mismatch"):
+            return "schematic core, extracted start-up and mirror"
+        return "extracted core, start-up and mirror"
     return netlist
 
 

@@ -52,3 +52,16 @@ class Values(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Source(unittest.TestCase):
+    def test_labels(self):
+        import datasheet_table
+        self.assertEqual(datasheet_table.source({"figure": "model.lsb_fast_c"}, "schematic"), "model")
+        self.assertEqual(datasheet_table.source({"figure": "logic_tb.failures"}, "configured"), "RTL")
+        self.assertEqual(datasheet_table.source({"figure": "flow.setup_slack_ns"}, "configured"), "routed layout")
+        self.assertEqual(datasheet_table.source({"figure": "mismatch.err_m20_c"}, "schematic"),
+                         "schematic core, extracted start-up and mirror")
+        self.assertEqual(datasheet_table.source({"figure": "thermal.err_c"}, "schematic"),
+                         "extracted core, start-up and mirror")
+        self.assertEqual(datasheet_table.source({"figure": "linesens.ls_pct_per_v"}, "layout"), "extracted layout")

@@ -20,41 +20,51 @@ and maps the ratio through one fixed curve per mode (cal/thermal_tt.csv).
 
 ## Results
 
-The figures are from the report and run folders of a `.ci/run` on a clean clone of commit ced5b93
-(3455 s, "6 passed, 0 failed"; SIGNOFF OPEN on signoff/skotem.toml: 23 of 34 spec items passed). The
-PTAT core, the start-up and the output mirror are simulated from their extracted layouts (C only), the
-comparator, the reset switch and the kit cells from their netlists; the mismatch rows use a renamed
-copy of the schematic core. The eleven items that did not pass are the model, logic-bench and flow
-rows listed in signoff/pending. Both planted faults of skotem.toml and out_mirror.toml were caught,
-and the three drawn blocks pass DRC, LVS and their own rows (doc/layout.rst).
+The figures are from the report and run folders of a `.ci/run` on a clean clone of commit 1d68dd4
+(3143 s on 8 cores, "6 passed, 0 failed"; SIGNOFF OPEN on signoff/skotem.toml: 34 of 40 spec items
+passed, SIGNOFF PASS on the three drawn blocks' configurations). The PTAT core, the start-up and the
+output mirror are simulated from their extracted layouts (C only), each group of parallel units merged
+into one instance (scripts/merge_parallel.py); the comparator, the reset switch and the kit cells from
+their netlists; the mismatch rows use a renamed copy of the schematic core. The six items that did not
+pass are listed in signoff/pending: the four error rows on the kit's subthreshold mismatch set and the
+injector rows of both mismatch benches. All three planted faults of skotem.toml and the one of
+out_mirror.toml were caught. The datasheet (doc/datasheet.rst) gives every row at every corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
 | Line sensitivity (%/V) | +-1 | 0.010 | 0.011 | 0.009 | signoff run, linesens |
-| RGC phase margin, least of both loops (deg) | >= 45 | 60.3 | 62.1 | 58.1 | signoff run, rgc_loop |
-| Start-up on a ramp, worst of 1 us to 1 ms (us) | <= 200 | 112.9 | 144.6 | 82.5 | signoff run, startup |
-| Start-up at a steady supply and after a dip (us) | <= 200 | 111.2 | 154.4 | 72.4 | signoff run, startup_hold |
-| Settling to 0.1 % after core_ok (us) | <= 64 | 44.1 | 50.8 | 43.3 | signoff run, startup_hold |
-| Least local slope, fast / precise (kHz/C) | >= 4 / >= 2 | 5.31 / 2.72 | 4.58 / 2.35 | 6.12 / 3.14 | signoff run, thermal |
-| Error after calibration (C) | +-3 | -0.32 to 0.05 | -2.15 to 0.32 | -1.23 to 1.39 | signoff run, thermal |
-| Oscillator transients against the model (C) | +-0.5 | -0.32 | -0.25 | -0.27 | signoff run, thermal |
-| Precise-mode frequency (MHz) | >= 0.65 | 1.284 | 1.008 | 1.704 | signoff run, osc_block |
-| Reset pulse over the switch's time constant, least | >= 10 | 17.2 | 18.1 | 16.1 | signoff run, osc_block |
+| RGC phase margin, least of both loops (deg) | >= 45 | 60.4 | 62.2 | 58.2 | signoff run, rgc_loop |
+| Start-up on a ramp, worst of 1 us to 1 ms (us) | <= 200 | 127.8 | 147.2 | 118.1 | signoff run, startup |
+| Start-up at a steady supply and after a dip (us) | <= 200 | 111.6 | 155.0 | 73.3 | signoff run, startup_hold |
+| Settling to 0.1 % after core_ok (us) | <= 64 | 43.9 | 51.2 | 43.3 | signoff run, startup_hold |
+| Least local slope, fast / precise (kHz/C) | >= 4 / >= 2 | 5.31 / 2.71 | 4.58 / 2.35 | 6.12 / 3.14 | signoff run, thermal |
+| Error after calibration (C) | +-3 | -0.32 to 0.05 | -2.16 to 0.34 | -1.27 to 1.38 | signoff run, thermal |
+| Oscillator transients against the model (C) | +-0.5 | -0.33 | -0.21 | -0.27 | signoff run, thermal |
+| Precise-mode frequency (MHz) | >= 0.65 | 1.283 | 1.008 | 1.705 | signoff run, osc_block |
+| Reset pulse over the switch's time constant, least | >= 10 | 18.6 | 17.9 | 17.8 | signoff run, osc_block |
 | Leakage onto the ramp (% of the precise current) | <= 0.05 | 0.0038 | 0.0038 | 0.024 | signoff run, osc_block |
-| Mismatch, 3 sigma at -20 / 105 C (C) | +-4 | -2.62 / 2.43 | | | signoff run, mismatch, 30 samples |
-| Start-up on a 1 us ramp, 30 mismatch samples (us) | <= 200 | 103.5 to 136.3 | | | signoff run, startup |
-| Power, fast mode, logic included (uW) | <= 60 | 29.7 | | | signoff run, power |
+| Mismatch, 3 sigma at -20 / 105 C (C) | +-4 | -2.67 / 2.57 | | | signoff run, mismatch, 30 samples |
+| Mismatch on the kit's subthreshold set, fast / precise, 3 sigma at -20 C (C) | +-4 | -6.56 / -6.58 (not met) | | | signoff run, mismatch_subvt, 30 samples |
+| Start-up on a 1 us ramp, 30 mismatch samples (us) | <= 200 | 103.6 to 171.9 | | | signoff run, startup |
+| Power, fast mode, logic included (uW) | <= 60 | 30.0 | | | signoff run, power |
 | Count against osc_clk edges (LSB) | <= 1.5 | 0 (615 counts) | 0 (482) | 0 (820) | signoff run, top |
 | Reading at -20 / 105 C, whole circuit (C) | +-4 | -0.89 / 0.09 (546, 615, 717 counts) | | | signoff run, top_tt |
 | First fast count after a mode change (LSB) | +-1 | 0 | | | signoff run, mode_change |
+| Model: LSB fast / precise (C) | <= 1 / <= 0.125 | 0.77 / 0.091 | 0.90 / 0.106 | 0.67 / 0.079 | signoff run, model |
+| Model: conversion fast (us) / precise (ms) | <= 250 / <= 4 | 246 / 3.991 | 246 / 3.991 | 246 / 3.991 | signoff run, model |
+| Model against transistors, frequency (%) | +-3 | -0.20 to 0.27 | -0.15 to 0.22 | -0.33 to 0.12 | signoff run, model |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | signoff run, logic_tb |
+| Controller flow: route violations, setup / hold slack slow, fast (ns) | 0, >= 0 | 0; 192.57 / 0.284, 197.58 / 0.097 | | | signoff run, flow |
 | Fast-to-precise current ratio of the drawn mirror | 1.990 to 2.010 | 2.000 | 2.000 | 2.000 | signoff run of out_mirror.toml |
-| Start-up through the drawn start-up block (us) | <= 200 | | 139.4 | | signoff run of startup.toml, worst |
-| Line sensitivity of the drawn core (%/V) | +-1 | | 0.011 | | signoff run of ptat_core.toml, worst |
+| Start-up through the drawn start-up block (us) | <= 200 | 114.3 | 140.9 | 109.5 | signoff run of startup.toml, worst |
+| Line sensitivity of the drawn core (%/V) | +-1 | 0.010 | 0.011 | 0.009 | signoff run of ptat_core.toml |
 
-The drawn core covers 65,445 um2, the start-up 34,456 um2 and the output mirror 17,476 um2. Blank
-cells were not run for this table or are given as the worst corner. The crossing corners (slow and
-hot, fast and cold, fast and hot at 1.62 V, the MIM capacitor high and low) were run outside CI with
-the extracted blocks, and every row was met there (doc/crossings.rst).
+The drawn core covers 65,445 um2, the start-up 43,073 um2 and the output mirror 17,476 um2. The
+controller, through the stock OpenROAD flow (bench flow), is 451 kit cells of 4,370 um2 in a core of
+9,240 um2; the flow took 219 s in that CI run, beside the other benches on 8 cores. Blank cells were
+not run. The crossing corners (slow and hot, fast and cold, fast and hot at 1.62 V, the MIM capacitor
+high and low) were run outside CI with the extracted blocks of an earlier design, before the start-up
+was re-sized and before the merged netlists, and every row was met there (doc/crossings.rst).
 
 ## Fresh machine
 
@@ -73,9 +83,10 @@ and `make -j3 model-params` makes them again (about 12 minutes a corner). `make 
 runs the three whole-circuit fast-mode conversions at typical instead (-20, 30 and 105 C side by side,
 about half an hour on three cores) and prints their readings.
 
-CI ran on ced5b93 in 3455 s on 8 cores and passed; later runs with the model, flow and subthreshold
-mismatch benches took over two hours until the benches were made cheaper (doc/failures.rst). CI time
-is listed in signoff/pending until it is within 30 minutes on 8 cores and 100 minutes on 2.
+CI ran on 1d68dd4 in 3143 s on 8 cores and passed. The longest benches were power (about 32 minutes,
+the controller as kit cells), the mode change's two transients side by side (13 minutes) and each
+whole-circuit conversion of top and top_tt (12 to 15 minutes). CI time is listed in signoff/pending
+until it is within 30 minutes on 8 cores and 100 minutes on 2; no run on 2 cores has been measured.
 
 ## Sign-off
 
