@@ -238,7 +238,7 @@ built yet.
      - Mismatch, line-sensitivity, model and thermal benches take operating points in place of
        temperature and supply sweeps that stepped gmin at most points (doc/failures.rst); sign-off
        runs on every core of the machine; the extracted blocks are simulated with their parallel units
-       merged into one instance a group; the mode change's bench leads the project's rows.
+       merged into one instance a group; the mode change's row comes first among the project's rows.
      - CI wall time in the README; listed in signoff/pending (ci-time) until it is within 30 minutes on
        8 cores and 100 on 2. The clean-clone CI run of 9ce388b, the first with merged parallel units
        (scripts/merge_parallel.py), took 2699 s on 8 cores; no run on 2 cores has been measured. Its
