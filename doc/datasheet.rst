@@ -66,7 +66,9 @@ Parameter           Range                           Note
 ==================  ==============================  ==================================================
 Supply              1.62 to 1.98 V                  calibrated at 1.8 V
 Temperature         -20 to 105 C                    junction
-VREF                0.9 V                           source impedance up to 10 kOhm as simulated
+VREF                0.9 V                           source impedance up to 10 kOhm as simulated;
+                                                    present before VDD reaches 1.62 V, because the
+                                                    start-up's floor and injector run from it
 clk_ref             1 MHz                           the windows are counted in its cycles
 Process             SKY130 tt, ss, ff               with the MIM capacitor at its corners
 ==================  ==============================  ==================================================
@@ -81,10 +83,17 @@ simulated.
 Conversion timing
 -----------------
 
-After ``rst_n`` is released, the controller waits for ``core_ok`` from the start-up and then for
-``CORE_SETTLE`` (64) cycles of it before the first window, because the core settles to 0.1 % within
-44 to 51 us of ``core_ok`` rising (start-up bench, extracted core). With ``mode`` high the first
-result arrives about 320 us after the release.
+The first window opens 69 cycles after ``rst_n`` is released (77 when the mode changes from its
+reset value), whether or not ``core_ok`` is high. A window is delivered with the fault code 0 unless
+``core_ok`` has been high for ``CORE_SETTLE`` (64) cycles before it opens, so after a power-up with
+``rst_n`` released together with the supply the first result is the fault code, and readings begin
+with the first window that opens after ``core_ok`` has been high for 64 cycles. With ``mode`` high
+and ``core_ok`` already high, the first result arrives about 320 us after the release.
+
+``CORE_SETTLE`` is 64 cycles because at a steady supply and after a dip the core settles to 0.1 %
+within 43 to 51 us of ``core_ok`` rising (worst of each corner, row startup_settle, extracted core,
+clean-clone CI run of 1d68dd4). On a 1 ms supply ramp ``core_ok`` rises at the 1.5 V floor and the
+current settles only after the ramp ends, so the first reading after such a power-up can read high.
 
 A change of ``mode`` is applied at the next window boundary. The window in which ``mode`` changed is
 never delivered, the gate stays closed for 8 cycles after ``mode_q`` changes, and the next window runs

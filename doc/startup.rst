@@ -215,8 +215,9 @@ ff_hot     36.1 to 41.2    17.9            1.523       1.438       1.68         
 (``t_release_us``) at 85.5 to 89.5 us at tt, 93.5 to 122.1 us at ss_cold and 51.0 us at ff_hot in
 copies b and e. On the 1 ms ramp core_ok rises at the floor (1.52 V), under the specified supply range,
 and the current reaches 0.1 % only after the ramp ends (``t_settle_ramp_us`` 166.9 at tt, 77.3 at
-ss_cold, 240.7 at ff_hot), so the 64-cycle wait covers the start at a steady supply but not a
-conversion started while the supply is still ramping below 1.62 V.
+ss_cold, 240.7 at ff_hot), so the 64-cycle wait covers the start at a steady supply and after a dip,
+but on the 1 ms ramp the first window can open before the current is within 0.1 %, with the supply
+at 1.62 V and above.
 
 On the extracted block (``signoff run signoff/startup.toml``) the row block_startup reads 114.3, 99.0
 and 59.9 us at tt, 140.9, 136.6 and 99.2 us at ss_cold and 99.8, 109.5 and 31.3 us at ff_hot for the
@@ -321,8 +322,8 @@ Open items
 ----------
 
 - The divider needs five isolated p-wells on deep n-well in the layout.
-- A conversion started while the supply still ramps under 1.62 V can see a current that is not yet
-  within 0.1 %, as described under Results.
+- On the 1 ms ramp the first window can open, at 1.62 V and above, before the current is within
+  0.1 %, as described under Results.
 - ``ok_rise_v``, ``ok_fall_v``, ``t_release_us`` and ``inj_peak_ua`` are printed without rows.
 - core_ok can stand at mid-supply for tens of nanoseconds near 0.6 V on a 1 us ramp at ss_cold,
   depending on the output stage's mismatch (2 of 30 samples), as described under Mismatch.

@@ -36,7 +36,7 @@ out_mirror.toml were caught. The datasheet (doc/datasheet.rst) gives every row a
 | RGC phase margin, least of both loops (deg) | >= 45 | 60.4 | 62.2 | 58.2 | signoff run, rgc_loop |
 | Start-up on a ramp, worst of 1 us to 1 ms (us) | <= 200 | 127.8 | 147.2 | 118.1 | signoff run, startup |
 | Start-up at a steady supply and after a dip (us) | <= 200 | 111.6 | 155.0 | 73.3 | signoff run, startup_hold |
-| Settling to 0.1 % after core_ok (us) | <= 64 | 43.9 | 51.2 | 43.3 | signoff run, startup_hold |
+| Settling to 0.1 % after core_ok, at a steady supply and after a dip (us) | <= 64 | 43.9 | 51.2 | 43.3 | signoff run, startup_hold |
 | Least local slope, fast / precise (kHz/C) | >= 4 / >= 2 | 5.31 / 2.71 | 4.58 / 2.35 | 6.12 / 3.14 | signoff run, thermal |
 | Error after calibration (C) | +-3 | -0.32 to 0.05 | -2.16 to 0.34 | -1.27 to 1.38 | signoff run, thermal |
 | Oscillator transients against the model (C) | +-0.5 | -0.33 | -0.21 | -0.27 | signoff run, thermal |
